@@ -1,0 +1,32 @@
+# gophase build and checks
+SHELL := /bin/bash
+
+CONFIG := signoff/gophase.toml
+SIM := signoff sim $(CONFIG)
+JOBS ?= $(shell nproc)
+
+.PHONY: all channel test measure-tests signoff pending corners crossings clean
+
+# Run the whole channel at tt in both ranges and print the conversion gains.
+all: channel
+
+channel:
+	@$(SIM) channel_fast --corner tt --out build/make/channel_fast -j 1 | grep -E "conv_gain_db|sum_rel_db|idd_ma|dark_mv|row"
+	@$(SIM) channel_slow --corner tt --out build/make/channel_slow -j 1 | grep -E "conv_gain_db|sum_rel_db|idd_ma|dark_mv|row"
+
+# The checks that CI runs.
+test: measure-tests signoff pending
+
+measure-tests:
+	tclsh tests/measure/channel_measure.tcl
+	tclsh tests/measure/settle_measure.tcl
+
+signoff:
+	@mkdir -p build; set -o pipefail; signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,208 @@
+* Fleischer-Laker E-circuit biquad
+.subckt bq vdd vss inp inn outp outn ib1 ib2 vcm_in vcm_out p1 p1b p2 p2b p1a p1ab p2a p2ab
+
+* integrators
+Xota1 vdd vss x1p x1n v1p v1n ib1 vcm_out p1 p1b p2 p2b bq_ota
+Xota2 vdd vss x2p x2n outp outn ib2 vcm_out p1 p1b p2 p2b bq_ota
+
+* C_g input branch, 2 units a side
+* Sample the mixer output in phase 2 and short the bottom plates in phase 1, so that only
+* differential charge reaches the integrator and the mixer's common mode stays behind.
+Xsg1 inp gbp p2 p2b vdd vss bq_tg
+Xsg2 inn gbn p2 p2b vdd vss bq_tg
+Xsg3 gbp gbn p1 p1b vdd vss bq_tg
+Xsg4 gtp vcm_in p2a p2ab vdd vss bq_tg
+Xsg5 gtn vcm_in p2a p2ab vdd vss bq_tg
+Xsg6 gtp x1p p1a p1ab vdd vss bq_tg
+Xsg7 gtn x1n p1a p1ab vdd vss bq_tg
+XCgp1 gtp gbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCgp2 gtp gbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCgn1 gtn gbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCgn2 gtn gbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* C_a, first to second integrator, delayed and crossed, 1 unit a side
+Xsa1 v1p abp p2 p2b vdd vss bq_tg
+Xsa2 v1n abn p2 p2b vdd vss bq_tg
+Xsa3 abp vcm_out p1 p1b vdd vss bq_tg
+Xsa4 abn vcm_out p1 p1b vdd vss bq_tg
+Xsa5 atp vcm_in p2a p2ab vdd vss bq_tg
+Xsa6 atn vcm_in p2a p2ab vdd vss bq_tg
+Xsa7 atp x2p p1a p1ab vdd vss bq_tg
+Xsa8 atn x2n p1a p1ab vdd vss bq_tg
+XCap atp abp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCan atn abn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* C_c, output to first integrator, delay-free and crossed, 1 unit a side
+Xsc1 outp cbp p1 p1b vdd vss bq_tg
+Xsc2 outn cbn p1 p1b vdd vss bq_tg
+Xsc3 cbp vcm_out p2 p2b vdd vss bq_tg
+Xsc4 cbn vcm_out p2 p2b vdd vss bq_tg
+Xsc5 ctp x1p p1a p1ab vdd vss bq_tg
+Xsc6 ctn x1n p1a p1ab vdd vss bq_tg
+Xsc7 ctp vcm_in p2a p2ab vdd vss bq_tg
+Xsc8 ctn vcm_in p2a p2ab vdd vss bq_tg
+XCcp ctp cbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCcn ctn cbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* C_e damping, bottom plate on the output, top plate switched, 23 units a side (Q near 0.7)
+Xse1 etp x1p p1a p1ab vdd vss bq_tgw
+Xse2 etn x1n p1a p1ab vdd vss bq_tgw
+Xse3 etp vcm_in p2a p2ab vdd vss bq_tgw
+Xse4 etn vcm_in p2a p2ab vdd vss bq_tgw
+XCep1 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep2 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep3 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep4 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep5 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep6 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep7 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep8 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep9 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep10 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep11 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep12 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep13 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep14 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep15 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep16 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep17 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep18 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep19 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep20 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep21 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep22 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep23 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen1 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen2 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen3 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen4 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen5 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen6 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen7 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen8 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen9 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen10 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen11 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen12 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen13 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen14 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen15 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen16 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen17 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen18 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen19 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen20 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen21 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen22 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen23 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* C_d, first integrator feedback, 16 units a side (f0 = fclk/100)
+XCdp1 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn1 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdp2 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn2 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdp3 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn3 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdp4 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn4 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdp5 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn5 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdp6 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn6 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdp7 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn7 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdp8 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn8 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdp9 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn9 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdp10 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn10 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdp11 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn11 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdp12 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn12 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdp13 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn13 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdp14 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn14 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdp15 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn15 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdp16 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCdn16 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* C_b, second integrator feedback, 16 units a side
+XCbp1 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn1 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbp2 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn2 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbp3 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn3 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbp4 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn4 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbp5 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn5 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbp6 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn6 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbp7 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn7 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbp8 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn8 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbp9 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn9 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbp10 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn10 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbp11 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn11 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbp12 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn12 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbp13 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn13 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbp14 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn14 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbp15 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn15 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbp16 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCbn16 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* bottom-plate parasitics, 5% of each array
+Cbp1 gbp vss 10f
+Cbp2 gbn vss 10f
+Cbp3 abp vss 5f
+Cbp4 abn vss 5f
+Cbp5 cbp vss 5f
+Cbp6 cbn vss 5f
+Cbp7 outp vss 115f
+Cbp8 outn vss 115f
+Cbp9 v1p vss 80f
+Cbp10 v1n vss 80f
+Cbp11 outp vss 80f
+Cbp12 outn vss 80f
+
+* wire loads
+Cw1 x1p vss 20f
+Cw2 x1n vss 20f
+Cw3 x2p vss 10f
+Cw4 x2n vss 10f
+Cw5 gtp vss 5f
+Cw6 gtn vss 5f
+Cw7 atp vss 5f
+Cw8 atn vss 5f
+Cw9 ctp vss 5f
+Cw10 ctn vss 5f
+Cw11 etp vss 10f
+Cw12 etn vss 10f
+Cw13 v1p vss 10f
+Cw14 v1n vss 10f
+.ends bq
+
+* switch for the unit branches
+.subckt bq_tg a b g gb vdd vss
+XMn a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; near 2 kohm, tau well under 1 ns on 200 fF
+XMp a gb b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; passes the mixer common mode near vdd
+.ends bq_tg
+
+* switch for C_e, 2.3 pF
+.subckt bq_tgw a b g gb vdd vss
+XMn a g b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 4.6 ns on C_e
+XMp a gb b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+.ends bq_tgw

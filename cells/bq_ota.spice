@@ -1,0 +1,207 @@
+* bq_ota folded-cascode OTA
+.subckt bq_ota vdd vss inp inn outp outn ib vcm p1 p1b p2 p2b
+
+* ib diode, two sink units under a cascode so that their Vds matches the sinks
+XMBC ib vcn bias_mid vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
+XMB1 bias_mid ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMB2 bias_mid ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* tail gate, one 5 uA tail unit
+XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ tail unit
+XMPBN vbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ sink unit, no cascode so that vcn can start
+
+* NMOS cascode gate, a cascode-density diode over a triode device that sets the sink Vds near 0.25 V
+XMCNP vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ tail unit, 5 uA
+XMCN vcn vcn cn_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 5 uA at the cascode density
+XMCNB cn_mid vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ W/L trimmed for 0.25 V at tt
+
+* PMOS cascode gate, the same scheme for a load Vsd near 0.3 V
+XMCP vcp vcp cp_top vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ cascode unit
+XMCPB cp_top vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 as=0.174 ad=0.174 ps=1.78 pd=1.78 $ W/L trimmed for 0.3 V at tt
+XMCPC vcp vcn cp_mid vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
+XMCPN cp_mid ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ sink unit
+
+* CMFB reference, one load unit and one cascode unit at 5 uA
+XMRL ref_mid cmfb_ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ load unit
+XMRC cmfb_ref vcp ref_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ cascode unit
+XMRNC cmfb_ref vcn rn_mid vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
+XMRN rn_mid ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ sink unit
+
+* tail, 20 units of 5 uA, L = 2 so the current holds as the tail node moves
+XMT1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT6 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT7 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT8 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT9 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT10 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT11 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT12 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT13 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT14 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT15 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT16 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT17 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT18 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT19 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT20 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* input pair, 12 units of W*L = 10 um2 a side, bulk on the tail
+* 120 um2 a side gives 1.4 mV sigma(Vos) from the pair and 0.4 pF input capacitance
+XMIP1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIP2 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIP3 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIP4 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIP5 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIP6 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIP7 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIP8 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIP9 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIP10 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIP11 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIP12 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIN1 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIN2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIN3 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIN4 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIN5 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIN6 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIN7 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIN8 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIN9 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIN10 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIN11 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIN12 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* sinks, 16 units of 5 uA, L = 3 for output resistance and matching
+XMSP1 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP2 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP3 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP4 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP5 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP6 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP7 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP8 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP9 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP10 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP11 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP12 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP13 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP14 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP15 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP16 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN1 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN2 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN3 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN4 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN5 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN6 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN7 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN8 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN9 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN10 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN11 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN12 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN13 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN14 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN15 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSN16 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* NMOS cascodes, 30 uA a side, W/L = 6 keeps the folding pole above 200 MHz
+XMNCP1 outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMNCP2 outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMNCN1 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMNCN2 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* PMOS cascodes, 6 units a side, L = 2 for output resistance
+XMPCP1 outp vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPCP2 outp vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPCP3 outp vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPCP4 outp vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPCP5 outp vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPCP6 outp vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPCN1 outn vcp loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPCN2 outn vcp loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPCN3 outn vcp loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPCN4 outn vcp loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPCN5 outn vcp loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPCN6 outn vcp loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* loads on the CMFB node, 6 units of 5 uA a side, W/L = 6 for a Vsd,sat near 0.2 V
+XMLP1 loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMLP2 loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMLP3 loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMLP4 loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMLP5 loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMLP6 loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMLN1 loadn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMLN2 loadn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMLN3 loadn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMLN4 loadn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMLN5 loadn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMLN6 loadn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+
+* CMFB sense, 100 fF a side in two 50 fF units
+XCCCP1 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+XCCCP2 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+CbpCCP outp vss 5f
+XCCCN1 cmfb outn sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+XCCCN2 cmfb outn sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+CbpCCN outn vss 5f
+
+* CMFB bank a, 50 fF a side, on the outputs in phase 1 and refreshed in phase 2
+* minimum lvt switches, each moves one 50 fF unit
+XCSAP1 sap_top sap_bot sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+CbpSAP sap_bot vss 2.5f
+XCSAN1 san_top san_bot sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+CbpSAN san_bot vss 2.5f
+XSAP1TN sap_top p1 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAP1TP sap_top p1b cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAP1BN sap_bot p1 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAP1BP sap_bot p1b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAN1TN san_top p1 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAN1TP san_top p1b cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAN1BN san_bot p1 outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAN1BP san_bot p1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAP2TN sap_top p2 cmfb_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAP2TP sap_top p2b cmfb_ref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAP2BN sap_bot p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAP2BP sap_bot p2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAN2TN san_top p2 cmfb_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAN2TP san_top p2b cmfb_ref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAN2BN san_bot p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSAN2BP san_bot p2b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* CMFB bank b, on the outputs in phase 2 and refreshed in phase 1
+XCSBP1 sbp_top sbp_bot sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+CbpSBP sbp_bot vss 2.5f
+XCSBN1 sbn_top sbn_bot sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+CbpSBN sbn_bot vss 2.5f
+XSBP2TN sbp_top p2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBP2TP sbp_top p2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBP2BN sbp_bot p2 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBP2BP sbp_bot p2b outp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBN2TN sbn_top p2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBN2TP sbn_top p2b cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBN2BN sbn_bot p2 outn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBN2BP sbn_bot p2b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBP1TN sbp_top p1 cmfb_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBP1TP sbp_top p1b cmfb_ref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBP1BN sbp_bot p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBP1BP sbp_bot p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBN1TN sbn_top p1 cmfb_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBN1TP sbn_top p1b cmfb_ref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBN1BN sbn_bot p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSBN1BP sbn_bot p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* wire loads
+Cwtail tail vss 5f
+Cwfoldp foldp vss 5f
+Cwfoldn foldn vss 5f
+Cwoutp outp vss 10f
+Cwoutn outn vss 10f
+Cwcmfb cmfb vss 3f
+.ends bq_ota

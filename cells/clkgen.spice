@@ -1,0 +1,71 @@
+* Two-phase clock generator
+.subckt clkgen vdd vss clk p1 p1b p2 p2b p1a p1ab p2a p2ab
+
+* input squaring
+Xin1 clk ckb vdd vss clkgen_inv
+Xin2 ckb ck vdd vss clkgen_inv
+
+* cross-coupled steering
+Xnor1 ckb p2 n1 vdd vss clkgen_nor
+Xnor2 ck p1 n2 vdd vss clkgen_nor
+
+* non-overlap delay, two long-channel stages a phase
+Xd11 n1 d11 vdd vss clkgen_slow
+Xd12 d11 d12 vdd vss clkgen_slow
+Xd21 n2 d21 vdd vss clkgen_slow
+Xd22 d21 d22 vdd vss clkgen_slow
+
+* advanced phases open the top-plate switches first
+Xa11 d12 p1ab vdd vss clkgen_drv
+Xa12 p1ab p1a vdd vss clkgen_drv
+Xa21 d22 p2ab vdd vss clkgen_drv
+Xa22 p2ab p2a vdd vss clkgen_drv
+
+* late phases, one slow stage behind
+Xl11 p1a l1 vdd vss clkgen_adv
+Xl12 l1 p1 vdd vss clkgen_drv
+Xl13 p1 p1b vdd vss clkgen_drv
+Xl21 p2a l2 vdd vss clkgen_adv
+Xl22 l2 p2 vdd vss clkgen_drv
+Xl23 p2 p2b vdd vss clkgen_drv
+
+* wire loads
+Cw1 n1 vss 2f
+Cw2 n2 vss 2f
+Cw3 d12 vss 2f
+Cw4 d22 vss 2f
+Cw5 l1 vss 2f
+Cw6 l2 vss 2f
+.ends clkgen
+
+* squaring inverter, minimum length for sharp edges
+.subckt clkgen_inv a y vdd vss
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2:1 p/n balances the edges
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+.ends clkgen_inv
+
+* steering gate
+.subckt clkgen_nor a b y vdd vss
+XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3 ; stacked pair, double width
+XMpb y b m vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+.ends clkgen_nor
+
+* non-overlap delay stage, about 2.4 ns
+.subckt clkgen_slow a y vdd vss
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long L slows the edge
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+.ends clkgen_slow
+
+* advance delay stage, about 1.7 ns
+.subckt clkgen_adv a y vdd vss
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long L slows the edge
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.6 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+.ends clkgen_adv
+
+* phase driver, sized for the switch gates of one biquad
+.subckt clkgen_drv a y vdd vss
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+.ends clkgen_drv

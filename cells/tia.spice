@@ -1,0 +1,114 @@
+* Fully differential transimpedance amplifier
+
+.subckt tia_core vdd vss inp inn outp outn ib vocm cmout cmin
+
+* NMOS unit mirrors, 10 uA each at full bias
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; unit, near weak inversion for a low saturation voltage
+XMT1 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; tail, 14 units, over twice the peak photocurrent
+XMT2 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT4 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT5 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT6 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT7 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT8 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT9 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT10 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT11 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT12 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT13 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT14 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMSp1 sinkp ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; sink, 4 units
+XMSp2 sinkp ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMSp3 sinkp ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMSp4 sinkp ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMSn1 sinkn ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; sink, 4 units
+XMSn2 sinkn ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMSn3 sinkn ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMSn4 sinkn ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMCT1 cmtail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; common-mode amplifier tail, 3 units
+XMCT2 cmtail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMCT3 cmtail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMLP vbpy ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; folding source reference
+XMLPC vbp vbn vbpy vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; cascode, matches the drain voltage of the tail and sinks
+XMLC vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; PMOS cascode bias
+
+* PMOS references and cascode biases
+XMPB vbpx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; PMOS unit
+XMPBC vbp vbpc vbpx vdd sky130_fd_pr__pfet_01v8_lvt w=15.0 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58 ; cascode, matches the drain voltage of the folding sources
+XMPCA vbpcx vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; in triode, sets the folding source drain voltage
+XMPCB vbpc vbpc vbpcx vdd sky130_fd_pr__pfet_01v8_lvt w=15.0 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58 ; output cascode replica
+* Feed vbn from vbpc, not vbp. vbp is pulled down through a cascode gated by vbn,
+* and that loop has a zero-current state at power-up.
+XMPN vbn vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the triode device
+XMNC vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; starved, keeps the sinks in saturation
+
+* input pair
+XM1 foldp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 as=34.8 ad=34.8 ps=240.6 pd=240.6 ; wide and short for a low V_GS, 60 um2 for flicker noise
+XM2 foldn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 as=34.8 ad=34.8 ps=240.6 pd=240.6
+
+* folding sources, fixed and common-mode controlled
+XMFp1 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; fixed, 5 units
+XMFp2 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMFp3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMFp4 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMFp5 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMCp1 foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; controlled, 6 units
+XMCp2 foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMCp3 foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMCp4 foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMCp5 foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMCp6 foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMFn1 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; fixed, 5 units
+XMFn2 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMFn3 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMFn4 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMFn5 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMCn1 foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; controlled, 6 units
+XMCn2 foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMCn3 foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMCn4 foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMCn5 foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMCn6 foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+
+* cascodes
+XMPCP outp vbpc foldp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 as=17.4 ad=17.4 ps=120.6 pd=120.6 ; wide, so V_SG moves little with the photocurrent
+XMPCN outn vbpc foldn vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 as=17.4 ad=17.4 ps=120.6 pd=120.6
+XMNCP outp vbn sinkp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMNCN outn vbn sinkn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* common-mode sense
+XRSP outp cmout vss sky130_fd_pr__res_high_po w=0.35 l=510 ; about 10 Rf
+XRSN outn cmout vss sky130_fd_pr__res_high_po w=0.35 l=510
+XCSP outp cmout sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 ; 50 fF, cancels the sense node pole
+XCSN outn cmout sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+Cbpsp cmout vss 5f
+
+* common-mode amplifier
+XMA1 cmdrain cmin cmtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; moderate inversion, sets the common-mode loop bandwidth
+XMA2 cmctl vocm cmtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMA3 cmdrain cmdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 as=2.175 ad=2.175 ps=15.58 pd=15.58 ; load for symmetry
+XMA4 cmx cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 as=2.175 ad=2.175 ps=15.58 pd=15.58
+XMA4C cmctl vbpc cmx vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=0.5 as=6.525 ad=6.525 ps=45.58 pd=45.58 ; cascode, matches the controlled sources
+
+* wire loads
+Cwfp foldp vss 5f
+Cwfn foldn vss 5f
+Cwt tail vss 3f
+Cwc cmctl vss 3f
+Cwm cmout vss 2f
+.ends tia_core
+
+.subckt tia_feedback out in vss
+XRF out in vss sky130_fd_pr__res_high_po w=0.69 l=105.05 ; 50 kohm
+XCF in out sky130_fd_pr__cap_mim_m3_1 w=18.0 l=18.0 ; 659 fF, sets phase margin and a 5 MHz bandwidth
+Cbpf out vss 32.9f
+.ends tia_feedback
+
+* The core and the feedback network are separate subcircuits so that a testbench
+* can open either loop. tia joins the common-mode sense to the amplifier input.
+.subckt tia vdd vss pd pdd outp outn ib vocm
+Xcore vdd vss pd pdd outp outn ib vocm cm cm tia_core
+Xfbp outp pd vss tia_feedback
+Xfbn outn pdd vss tia_feedback
+.ends tia

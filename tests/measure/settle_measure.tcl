@@ -1,0 +1,31 @@
+#!/usr/bin/env tclsh
+# Settling measurement checks
+
+source [file join [file dirname [info script]] harness.tcl]
+
+proc settle {name params stop} {
+    run [deck $name tests/cases/settle_known.cir benches/settle_measure.inc $params "tran 0.5n $stop"]
+}
+
+# 2 mV update at cycle 30 with a 16 ns time constant over 120.3 ns
+puts "settle_measure: known update"
+lassign [settle known {tauwide=16n taunarrow=16n} 12u] figures errors
+check settle_known [near [figure $figures settle_err_pct] 0.0543 0.002] $figures
+check update_known [near [figure $figures largest_update_mv] 2.0 0.01] $figures
+
+# the largest update is the slow one
+puts "settle_measure: slow large update"
+lassign [settle slow_large {tauwide=24n taunarrow=16n} 12u] figures errors
+check settle_slow_large [near [figure $figures settle_err_pct] 0.666 0.01] $figures
+
+# the largest update is the fast one, so the slow small ones must not be reported
+puts "settle_measure: fast large update"
+lassign [settle fast_large {tauwide=12n taunarrow=24n} 12u] figures errors
+check settle_fast_large [near [figure $figures settle_err_pct] 0.0044 0.0005] $figures
+
+# too few updates after the step give no figure
+puts "settle_measure: short run"
+lassign [settle short {tauwide=16n taunarrow=16n} 6u] figures errors
+check short_fails [expr {![dict exists $figures settle_err_pct] && $errors > 0}] $figures
+
+exit [summary settle_measure]

@@ -1,0 +1,50 @@
+# Design notes
+
+Each entry is a failure met while designing gophase, with its cause and the fix.
+
+## Bias
+
+- The first start-up pull-up, a pfet_01v8 W 0.42 L 20, aborted at the ss corner ("Pclm is not
+  positive") because that size falls in a model bin that is broken there. It is now two stacked
+  L 10 devices.
+- A plain pfet_01v8 mirror needed a V_SG of about 1.2 V at 2.5 uA, which leaves no room at 1.62 V.
+  Every mirror in the cell is lvt.
+- VOCM_TIA came out at 1.09 V at tt and 1.13 V at ss_cold, above the 1.07 V ceiling there. The
+  replica (and the mixer input pair it copies) was an nfet_01v8_lvt W 4 L 1, whose V_GS at 10 uA
+  is 0.61 V at tt and 0.66 V at ss_cold, well above the plan's hand estimate. Both devices are now
+  W 30 L 0.5, which gives 0.97 V at tt and 1.04 V at ss_cold.
+
+## Mixer
+
+- The first R_s of 61 kohm gave a loaded G_mix of -1.5 dB. The lvt pair's gm at 10 uA was lower
+  than the 2/gm = 10 kohm estimate. R_s was shortened, and set again when the pair was widened.
+
+## Clock generator
+
+- The first non-overlap was 2.5 ns at tt, below the 3 ns floor, and the advance was 1.0 ns at
+  ff_cold, on its floor. The delay stages were lengthened to L 3 and L 1.6, which gives
+  4.0 to 8.8 ns and 1.15 to 2.7 ns over the corners.
+
+## Biquad OTA
+
+- An ideal 10 uA bias source in a power-up transient pushed `ib` far above vdd and stopped the
+  run with "timestep too small". The biquad benches take their bias from the bias cell, and the
+  OTA benches use a source that cannot lift `ib` above vdd.
+- The bias loop of the first cut sat in a zero state after the ramp, because every NMOS leg had
+  a cascode gated by `vcn`, which needed those legs to run. The tail-gate leg has no cascode.
+- The DC gain was 59 dB at first, with the PMOS cascode and load near triode and 0.22 V across
+  the sinks. Both cascode gates now come from a diode over a triode device, and the sinks and
+  PMOS cascodes are longer.
+- With the clocks frozen, the CMFB node has no DC path, and a 10 Gohm hold lost against the
+  off-switch leakage. The loop benches hold it through 100 Mohm at the level that the switched
+  capacitors settle to.
+
+## Measurements
+
+- The settling measurement took the final value at the next rise of the advanced phase 1, where
+  the next update has already begun, and read ten times too much error on a known waveform. It now
+  takes the final value where phase 2 falls.
+- ngspice's `meas avg` returns a value for a window that runs past the end of the run instead of
+  failing. The channel measurement checks the run's end time before it prints.
+- The sum-frequency projection leaked baseband at the window edges and read -62 dB for a -60 dB
+  term. The mean is removed before the projection.
