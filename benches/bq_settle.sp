@@ -35,7 +35,7 @@ Vfclk nfclk 0 {fclk}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(p1a) v(p2) v(vdd) v(nts) v(nfclk)
+save v(outp) v(outn) v(p1a) v(p2a) v(vdd) v(nts) v(nfclk)
 tran 1n 20u
 .include settle_measure.inc
 .endc

@@ -6,9 +6,9 @@
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 20n 105u
+tran 20n 60u
 let vo = v(outp) - v(outn)
-meas tran vdark avg vo from=85u to=105u
+meas tran vdark avg vo from=55u to=60u
 let offset = vdark*1000
 echo "offset_mv = $&offset"
 .endc

@@ -6,9 +6,9 @@
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 160n 405u
+tran 160n 440u
 let vo = v(outp) - v(outn)
-meas tran vdark avg vo from=245u to=405u
+meas tran vdark avg vo from=400u to=440u
 let offset = vdark*1000
 echo "offset_mv = $&offset"
 .endc

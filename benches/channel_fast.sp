@@ -1,13 +1,13 @@
 * gophase channel, fast range
 .param fc=200k fclk=4meg speed=1
-.param t1=80u t2=140u t3=200u tavg=20u
+.param t1=40u t2=85u t3=130u tavg=5u
 .include ../cells/gophase.spice
 .include ../cells/bq.spice
 .include channel.inc
 .control
 set num_threads=1
 save v(outp) v(outn) i(vdd) v(nt1) v(nt2) v(nt3) v(ntav) v(nfc)
-tran 20n 200u
+tran 20n 130u
 .include channel_measure.inc
 .endc
 .end

@@ -1,13 +1,13 @@
 * gophase channel, slow range
 .param fc=25k fclk=500k speed=0
-.param t1=640u t2=1120u t3=1600u tavg=160u
+.param t1=320u t2=680u t3=1040u tavg=40u
 .include ../cells/gophase.spice
 .include ../cells/bq.spice
 .include channel.inc
 .control
 set num_threads=1
 save v(outp) v(outn) i(vdd) v(nt1) v(nt2) v(nt3) v(ntav) v(nfc)
-tran 160n 1600u
+tran 160n 1040u
 .include channel_measure.inc
 .endc
 .end

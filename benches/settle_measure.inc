@@ -1,8 +1,9 @@
 * settling error of the largest update after a step
 
 * Sample the output where the advanced phase 1 starts to fall, since the next stage takes its charge
-* there, and again where phase 2 ends, just before the next update starts. Take the start of the edge
-* rather than its middle, because the falling gate already kicks the output through the switches.
+* there, and again where the advanced phase 2 starts to fall, the end of the hold. Take the start of
+* each edge rather than its middle, because a falling gate already kicks the output through the
+* switches.
 let vo = v(outp) - v(outn)
 let half = v(vdd)[length(v(vdd)) - 1]/2
 let high = 0.9*v(vdd)[length(v(vdd)) - 1]
@@ -23,9 +24,9 @@ while tnext + 1.5*period < tstop
   meas tran tnext when v(p1a)=half rise=$&kn
   if trise > tstart
     let tback = trise - period
-    meas tran tbegin when v(p2)=half fall=1 from=$&tback
+    meas tran tbegin when v(p2a)=high fall=1 from=$&tback
     meas tran tfall when v(p1a)=high fall=1 from=$&trise
-    meas tran thold when v(p2)=half fall=1 from=$&tfall
+    meas tran thold when v(p2a)=high fall=1 from=$&tfall
     meas tran vbegin find vo at=$&tbegin
     meas tran vend find vo at=$&tfall
     meas tran vfinal find vo at=$&thold

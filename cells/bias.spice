@@ -6,10 +6,7 @@
 XMP1 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; lvt keeps V_SG near 0.85 V at ss cold
 XMP2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; core mirror diode
 XMN1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; K = 1 side, long for matching
-XMN2A pbias nbias source_rb vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; K = 4 side, four copies of XMN1
-XMN2B pbias nbias source_rb vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMN2C pbias nbias source_rb vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMN2D pbias nbias source_rb vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN2A pbias nbias source_rb vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32 ; K = 4 side, four copies of XMN1, 4 units
 XRB source_rb vss vss sky130_fd_pr__res_high_po w=1 l=91.5 ; R_B sets 2.5 uA at tt
 
 * Start the core
@@ -33,21 +30,15 @@ XMTOFF pbias_switched speed_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as
 
 * Source the TIA bias
 XMTIA0 ib_tia pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMTIA1 ib_tia pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMTIA2 ib_tia pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMTIA3 ib_tia pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMTIA ib_tia pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74 ; 3 units
 
 * Source the first OTA bias
 XMOTA10 ib_ota1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMOTA11 ib_ota1 pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMOTA12 ib_ota1 pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMOTA13 ib_ota1 pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMOTA1 ib_ota1 pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74 ; 3 units
 
 * Source the second OTA bias
 XMOTA20 ib_ota2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMOTA21 ib_ota2 pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMOTA22 ib_ota2 pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMOTA23 ib_ota2 pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMOTA2 ib_ota2 pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74 ; 3 units
 
 * Generate the V_GS over R current
 * Follower XMVB holds V_GS of XMVA across R2 and returns the R2 current to the I_Z summing diode
@@ -59,22 +50,13 @@ XCCOMP vgs_drive vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pF dominant 
 
 * Sum the two parts of I_Z
 XMSUM iz_sum nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; constant-gm part, copy of XMN1
-XMZ0 iz_sum iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMZ1 iz_sum iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMZ2 iz_sum iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMZ3 iz_sum iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMZ iz_sum iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32 ; 4 units
 
 * Source the mixer I_Z
-XMIZ0 iz_mix iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMIZ1 iz_mix iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMIZ2 iz_mix iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMIZ3 iz_mix iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMIZ iz_mix iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32 ; 4 units
 
 * Build the TIA output common mode
-XMOC0 vocm_tia iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMOC1 vocm_tia iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMOC2 vocm_tia iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMOC3 vocm_tia iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMOC vocm_tia iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32 ; 4 units
 XR48 vocm_tia vocm_replica vss sky130_fd_pr__res_high_po w=1 l=146.5 ; 48 kohm
 XMREP vocm_replica vocm_replica vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58 ; replica of the mixer input device
 

@@ -3,8 +3,7 @@
 
 * ib diode, two sink units under a cascode so that their Vds matches the sinks
 XMBC ib vcn bias_mid vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ cascode unit
-XMB1 bias_mid ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMB2 bias_mid ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMB bias_mid ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16 ; 2 units
 
 * tail gate, one 5 uA tail unit
 XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ tail unit
@@ -28,121 +27,28 @@ XMRNC cmfb_ref vcn rn_mid vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps
 XMRN rn_mid ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ sink unit
 
 * tail, 20 units of 5 uA, L = 2 so the current holds as the tail node moves
-XMT1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT6 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT7 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT8 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT9 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT10 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT11 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT12 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT13 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT14 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT15 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT16 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT17 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT18 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT19 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT20 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=20 as=58 ad=58 ps=411.6 pd=411.6 ; 20 units
 
 * input pair, 12 units of W*L = 10 um2 a side, bulk on the tail
 * 120 um2 a side gives 1.4 mV sigma(Vos) from the pair and 0.4 pF input capacitance
-XMIP1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIP2 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIP3 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIP4 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIP5 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIP6 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIP7 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIP8 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIP9 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIP10 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIP11 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIP12 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIN1 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIN2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIN3 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIN4 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIN5 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIN6 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIN7 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIN8 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIN9 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIN10 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIN11 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMIN12 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMIP foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=12 as=34.8 ad=34.8 ps=246.96 pd=246.96 ; 12 units
+XMIN foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=12 as=34.8 ad=34.8 ps=246.96 pd=246.96 ; 12 units
 
 * sinks, 16 units of 5 uA, L = 3 for output resistance and matching
-XMSP1 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSP2 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSP3 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSP4 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSP5 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSP6 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSP7 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSP8 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSP9 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSP10 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSP11 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSP12 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSP13 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSP14 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSP15 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSP16 foldp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN1 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN2 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN3 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN4 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN5 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN6 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN7 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN8 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN9 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN10 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN11 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN12 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN13 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN14 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN15 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMSN16 foldn ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMSP foldp ib vss vss sky130_fd_pr__nfet_01v8 w=64 l=3 nf=16 as=18.56 ad=18.56 ps=137.28 pd=137.28 ; 16 units
+XMSN foldn ib vss vss sky130_fd_pr__nfet_01v8 w=64 l=3 nf=16 as=18.56 ad=18.56 ps=137.28 pd=137.28 ; 16 units
 
 * NMOS cascodes, 30 uA a side, W/L = 6 keeps the folding pole above 200 MHz
-XMNCP1 outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMNCP2 outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMNCN1 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMNCN2 outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMNCP outp vcn foldp vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 as=3.48 ad=3.48 ps=25.16 pd=25.16 ; 2 units
+XMNCN outn vcn foldn vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 as=3.48 ad=3.48 ps=25.16 pd=25.16 ; 2 units
 
 * PMOS cascodes, 6 units a side, L = 2 for output resistance
-XMPCP1 outp vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMPCP2 outp vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMPCP3 outp vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMPCP4 outp vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMPCP5 outp vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMPCP6 outp vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMPCN1 outn vcp loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMPCN2 outn vcp loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMPCN3 outn vcp loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMPCN4 outn vcp loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMPCN5 outn vcp loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMPCN6 outn vcp loadn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPCP outp vcp loadp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=6 as=13.92 ad=13.92 ps=99.48 pd=99.48 ; 6 units
+XMPCN outn vcp loadn vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=6 as=13.92 ad=13.92 ps=99.48 pd=99.48 ; 6 units
 
 * loads on the CMFB node, 6 units of 5 uA a side, W/L = 6 for a Vsd,sat near 0.2 V
-XMLP1 loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMLP2 loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMLP3 loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMLP4 loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMLP5 loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMLP6 loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMLN1 loadn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMLN2 loadn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMLN3 loadn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMLN4 loadn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMLN5 loadn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMLN6 loadn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMLP loadp cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=6 as=10.44 ad=10.44 ps=75.48 pd=75.48 ; 6 units
+XMLN loadn cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=6 as=10.44 ad=10.44 ps=75.48 pd=75.48 ; 6 units
 
 * CMFB sense, 100 fF a side in two 50 fF units
 XCCCP1 cmfb outp sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7

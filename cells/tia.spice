@@ -4,40 +4,19 @@
 
 * NMOS unit mirrors, 10 uA each at full bias
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; unit, near weak inversion for a low saturation voltage
-XMT1 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; tail, 14 units, over twice the peak photocurrent
-XMT2 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT3 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT4 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT5 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT6 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT7 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT8 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT9 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT10 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT11 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT12 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT13 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMT14 tail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMSp1 sinkp ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; sink, 4 units
-XMSp2 sinkp ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMSp3 sinkp ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMSp4 sinkp ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMSn1 sinkn ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; sink, 4 units
-XMSn2 sinkn ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMSn3 sinkn ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMSn4 sinkn ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMCT1 cmtail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; common-mode amplifier tail, 3 units
-XMCT2 cmtail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMCT3 cmtail ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMT tail ib vss vss sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 as=40.6 ad=40.6 ps=288.12 pd=288.12 ; tail, 14 units, over twice the peak photocurrent
+XMSp sinkp ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32 ; sink, 4 units
+XMSn sinkn ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32 ; sink, 4 units
+XMCT cmtail ib vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 as=8.7 ad=8.7 ps=61.74 pd=61.74 ; common-mode amplifier tail, 3 units
 XMLP vbpy ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; folding source reference
-XMLPC vbp vbn vbpy vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; cascode, matches the drain voltage of the tail and sinks
+XMLPC vbp vbn vbpy vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; cascode, matches the drain voltage of the tail and sinks
 XMLC vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; PMOS cascode bias
 
 * PMOS references and cascode biases
 XMPB vbpx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; PMOS unit
-XMPBC vbp vbpc vbpx vdd sky130_fd_pr__pfet_01v8_lvt w=15.0 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58 ; cascode, matches the drain voltage of the folding sources
+XMPBC vbp vbpc vbpx vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58 ; cascode, matches the drain voltage of the folding sources
 XMPCA vbpcx vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; in triode, sets the folding source drain voltage
-XMPCB vbpc vbpc vbpcx vdd sky130_fd_pr__pfet_01v8_lvt w=15.0 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58 ; output cascode replica
+XMPCB vbpc vbpc vbpcx vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58 ; output cascode replica
 * Feed vbn from vbpc, not vbp. vbp is pulled down through a cascode gated by vbn,
 * and that loop has a zero-current state at power-up.
 XMPN vbn vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the triode device
@@ -48,28 +27,10 @@ XM1 foldp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 as=34.8 ad=34.8 p
 XM2 foldn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 as=34.8 ad=34.8 ps=240.6 pd=240.6
 
 * folding sources, fixed and common-mode controlled
-XMFp1 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; fixed, 5 units
-XMFp2 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMFp3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMFp4 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMFp5 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMCp1 foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; controlled, 6 units
-XMCp2 foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMCp3 foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMCp4 foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMCp5 foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMCp6 foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMFn1 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; fixed, 5 units
-XMFn2 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMFn3 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMFn4 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMFn5 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMCn1 foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; controlled, 6 units
-XMCn2 foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMCn3 foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMCn4 foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMCn5 foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-XMCn6 foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+XMFp foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 as=14.5 ad=14.5 ps=102.9 pd=102.9 ; fixed, 5 units
+XMCp foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 as=8.7 ad=8.7 ps=63.48 pd=63.48 ; controlled, 6 units
+XMFn foldn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 as=14.5 ad=14.5 ps=102.9 pd=102.9 ; fixed, 5 units
+XMCn foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 as=8.7 ad=8.7 ps=63.48 pd=63.48 ; controlled, 6 units
 
 * cascodes
 XMPCP outp vbpc foldp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 as=17.4 ad=17.4 ps=120.6 pd=120.6 ; wide, so V_SG moves little with the photocurrent

@@ -39,11 +39,26 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   off-switch leakage. The loop benches hold it through 100 Mohm at the level that the switched
   capacitors settle to.
 
+## Simulation time
+
+- The first whole-channel run at tt took 7 min 44 s of CPU for 200 us, against the plan's 3 min,
+  and most of it went into evaluating about 430 transistors. Parallel unit devices of the TIA,
+  the biquad OTA and the bias cell are now written as one device with nf equal to the unit count
+  and the summed width. The kit bins on the finger width, so the figures did not move (the OTA
+  gain stayed at 70.1 dB), and the mismatch draw scales with the whole area, as for the units.
+  Merging without nf had moved the OTA gain to 67.8 dB, because a wide single finger falls in
+  another model bin.
+- The channel segments were shortened to 40 us of dark time and 45 us for each amplitude in the
+  fast range (eight times that in the slow range), with the output averaged over one carrier
+  period. The biquad settles to 0.1% in about 35 us.
+
 ## Measurements
 
 - The settling measurement took the final value at the next rise of the advanced phase 1, where
   the next update has already begun, and read ten times too much error on a known waveform. It now
-  takes the final value where phase 2 falls.
+  takes the final value where the advanced phase 2 starts to fall. The first cut of that fix
+  sampled at the middle of the falling edges, where the gates already kick the output through the
+  switches, and read 0.13% on a biquad that had settled to 0.03%.
 - ngspice's `meas avg` returns a value for a window that runs past the end of the run instead of
   failing. The channel measurement checks the run's end time before it prints.
 - The sum-frequency projection leaked baseband at the window edges and read -62 dB for a -60 dB
