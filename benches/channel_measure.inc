@@ -37,9 +37,9 @@ let srel = 20*log10(sum2/abs(base))
 let imA = iavg*1000
 let vdk = vdark*1000
 
-* print nothing from a run that stopped short
+* print nothing from a run that stopped short, allowing for rounding of the last time point
 let tend = time[length(time) - 1]
-if tend < t3
+if tend < t3 - 1e-9
   echo "channel_measure error: the run ended at $&tend s, before the last segment"
 else
   echo "dark_mv = $&vdk"

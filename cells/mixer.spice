@@ -9,7 +9,7 @@ XMt2 s2 iz vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.
 * degenerated input pair, density replicated by the VOCM_TIA diode in bias
 XM1 d1 inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58 ; wide for a low V_GS, so VOCM_TIA fits at ss_cold
 XM2 d2 inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
-XRs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=157 ; R_s + 2/gm = 2 R_L sets G_mix near 1
+XRs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=155 ; R_s + 2/gm = 2 R_L sets G_mix near 1
 
 * switching quad, lvt keeps the pair drains up at 1.62 V
 XM3 outn lo d1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
