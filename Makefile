@@ -20,6 +20,14 @@ test: measure-tests signoff pending
 measure-tests:
 	tclsh tests/measure/channel_measure.tcl
 	tclsh tests/measure/settle_measure.tcl
+	tclsh tests/measure/ota_loop_measure.tcl
+	tclsh tests/measure/tia_loop_measure.tcl
+	tclsh tests/measure/bias_start_measure.tcl
+	tclsh tests/measure/tia_noise_measure.tcl
+	tclsh tests/measure/dark_measure.tcl
+	tclsh tests/measure/clkgen_measure.tcl
+	tclsh tests/measure/mixer_measure.tcl
+	tclsh tests/measure/bq_response_measure.tcl
 
 signoff:
 	@mkdir -p build; set -o pipefail; signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log

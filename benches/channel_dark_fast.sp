@@ -6,10 +6,9 @@
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 20n 60u
-let vo = v(outp) - v(outn)
-meas tran vdark avg vo from=55u to=60u
-let offset = vdark*1000
-echo "offset_mv = $&offset"
+set tfrom = 55u
+set tstop = 60u
+tran 20n $tstop
+.include dark_measure.inc
 .endc
 .end

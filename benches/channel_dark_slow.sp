@@ -6,10 +6,9 @@
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 160n 440u
-let vo = v(outp) - v(outn)
-meas tran vdark avg vo from=400u to=440u
-let offset = vdark*1000
-echo "offset_mv = $&offset"
+set tfrom = 400u
+set tstop = 440u
+tran 160n $tstop
+.include dark_measure.inc
 .endc
 .end

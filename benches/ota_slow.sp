@@ -1,226 +1,11 @@
 * bq_ota loop stability, slow range
-
-* supply, bias and references
-Vdd vdd 0 DC {vdd} PWL(0 0 10u {vdd})
-* 2.5 uA sources that, like the bias mirror, cannot lift ib above vdd
-Bib1 vdd ib1 I=2.5u*(1+tanh((v(vdd)-v(ib1)-0.15)/0.03))/2
-Bib2 vdd ib2 I=2.5u*(1+tanh((v(vdd)-v(ib2)-0.15)/0.03))/2
-Bcmo vcm_src 0 V=v(vdd)/2
-Rcmo vcm_src vcm 1k
-Ccmo vcm 0 5p
-Bcmi vcmi_src 0 V=min(v(vdd), 0.55)
-Rcmi vcmi_src vcmi 1k
-Ccmi vcmi 0 5p
-
-* clocks, 500 kHz, frozen in phase 1 for .op and .ac
-Vp1 p1s 0 DC {vdd} PULSE(0 {vdd} 5n 0.3n 0.3n 994.4n 2u)
-Vp1b p1bs 0 DC 0 PULSE({vdd} 0 5n 0.3n 0.3n 994.4n 2u)
-Vp2 p2s 0 DC 0 PULSE(0 {vdd} 1005n 0.3n 0.3n 989.4n 2u)
-Vp2b p2bs 0 DC {vdd} PULSE({vdd} 0 1005n 0.3n 0.3n 989.4n 2u)
-Rp1 p1s p1 200
-Rp1b p1bs p1b 200
-Rp2 p2s p2 200
-Rp2b p2bs p2b 200
-
-* first OTA, integrating phase
-Vm1 vdd vdd1 0
-X1 vdd1 0 inp1 inn1 o1p o1n ib1 vcm p1 p1b p2 p2b bq_ota
-* loop probes, series voltage and shunt current
-Vt1p n1p o1p DC 0 AC 0
-Vt1n n1n o1n DC 0 AC 0
-It1p 0 o1p DC 0 AC 0
-It1n 0 o1n DC 0 AC 0
-Cd1p n1p inn1 1.6p
-Cd1n n1n inp1 1.6p
-Rd1p n1p inn1 10G
-Rd1n n1n inp1 10G
-Cin1p inp1 0 2.61p
-Cin1n inn1 0 2.61p
-* input common mode at vcmi through the DC paths
-Rin1p inp1 vdc1 10G
-Rin1n inn1 vdc1 10G
-Bdc1 vdc1 0 V=2*v(vcmi)-v(vcm)
-Cl1p n1p 0 0.15p
-Cl1n n1n 0 0.15p
-
-* second OTA, integrating phase
-Vm2 vdd vdd2 0
-X2 vdd2 0 inp2 inn2 o2p o2n ib2 vcm p1 p1b p2 p2b bq_ota
-* loop probes, series voltage and shunt current
-Vt2p n2p o2p DC 0 AC 0
-Vt2n n2n o2n DC 0 AC 0
-It2p 0 o2p DC 0 AC 0
-It2n 0 o2n DC 0 AC 0
-Cb2p n2p inn2 1.6p
-Cb2n n2n inp2 1.6p
-Rb2p n2p inn2 10G
-Rb2n n2n inp2 10G
-Cin2p inp2 0 0.15p
-Cin2n inn2 0 0.15p
-* input common mode at vcmi through the DC paths
-Rin2p inp2 vdc2 10G
-Rin2n inn2 vdc2 10G
-Bdc2 vdc2 0 V=2*v(vcmi)-v(vcm)
-Cl2p n2p 0 3.41p
-Cl2n n2n 0 3.41p
-
-* hold each CMFB node at the level its switched capacitors settle to
-* The frozen phase leaves the node floating. 100 Meg is used because the off
-* switches leak about as much as 10 G would carry.
-Bcf1 cf1 0 V=v(x1.cmfb_ref)+(v(o1p)+v(o1n))/2-v(vcm)
-Rcf1 x1.cmfb cf1 100Meg
-Ic1 0 x1.cmfb DC 0 AC 0
-Bcf2 cf2 0 V=v(x2.cmfb_ref)+(v(o2p)+v(o2n))/2-v(vcm)
-Rcf2 x2.cmfb cf2 100Meg
-Ic2 0 x2.cmfb DC 0 AC 0
-
+.param ibias=2.5u period=2u
+.include ota_loops.inc
 .control
 set num_threads=1
-save v(o1p) v(o1n) v(n1p) v(n1n) v(inp1) v(inn1) i(vt1p) i(vt1n) v(x1.cmfb)
-save v(o2p) v(o2n) v(n2p) v(n2n) v(inp2) v(inn2) i(vt2p) i(vt2n) v(x2.cmfb)
-save v(vcm) i(vm1) i(vm2)
-
-* differential voltage injection, then differential current injection
-alter vt1p acmag=0.5
-alter vt1n acmag=-0.5
-alter vt2p acmag=0.5
-alter vt2n acmag=-0.5
-ac dec 20 10 1g
-let tv1 = -(v(o1p)-v(o1n))/(v(n1p)-v(n1n))
-let tv2 = -(v(o2p)-v(o2n))/(v(n2p)-v(n2n))
-let gain1 = db((v(o1p)-v(o1n))/(v(inp1)-v(inn1)))
-let gain2 = db((v(o2p)-v(o2n))/(v(inp2)-v(inn2)))
-alter vt1p acmag=0
-alter vt1n acmag=0
-alter vt2p acmag=0
-alter vt2n acmag=0
-alter it1p acmag=0.5
-alter it1n acmag=-0.5
-alter it2p acmag=0.5
-alter it2n acmag=-0.5
-ac dec 20 10 1g
-
-* combine the two runs into the loop gain (Tian)
-let iret1 = -(i(vt1p)-i(vt1n))
-let iret2 = -(i(vt2p)-i(vt2n))
-let ti1 = (1-iret1)/iret1
-let ti2 = (1-iret2)/iret2
-let t1 = (ac1.tv1*ti1-1)/(ac1.tv1+ti1+2)
-let t2 = (ac1.tv2*ti2-1)/(ac1.tv2+ti2+2)
-let t1db = db(t1)
-let t2db = db(t2)
-let t1pm = 180+cph(t1)*180/pi
-let t2pm = 180+cph(t2)*180/pi
-let g1db = ac1.gain1
-let g2db = ac1.gain2
-
-* read the crossings, each measure cleared first so that a failure shows
-let fu1 = 0
-let fu2 = 0
-let pm1 = 0
-let pm2 = 0
-meas ac fu1 when t1db=0 fall=1
-meas ac fu2 when t2db=0 fall=1
-if fu1 > 0
-  meas ac pm1 find t1pm at=fu1
-end
-if fu2 > 0
-  meas ac pm2 find t2pm at=fu2
-end
-meas ac a01 find g1db at=100
-meas ac a02 find g2db at=100
-* report the worse differential loop
-if pm1 > 0 & pm2 > 0
-  let dm_pm = min(pm1, pm2)
-  let gain = min(a01, a02)
-  echo "dc_gain_db = $&gain"
-  echo "dm_pm_deg = $&dm_pm"
-  let fu1_mhz = fu1/1e6
-  let fu2_mhz = fu2/1e6
-  echo "ota1_dm_pm_deg = $&pm1"
-  echo "ota2_dm_pm_deg = $&pm2"
-  echo "ota1_dm_fu_mhz = $&fu1_mhz"
-  echo "ota2_dm_fu_mhz = $&fu2_mhz"
-end
-
-* common-mode current at the outputs, then at the CMFB node
-alter it1n acmag=0.5
-alter it2n acmag=0.5
-ac dec 20 10 1g
-let za1 = (v(o1p)+v(o1n))/2
-let zc1 = v(x1.cmfb)
-let za2 = (v(o2p)+v(o2n))/2
-let zc2 = v(x2.cmfb)
-alter it1p acmag=0
-alter it1n acmag=0
-alter it2p acmag=0
-alter it2n acmag=0
-alter ic1 acmag=1
-alter ic2 acmag=1
-ac dec 20 10 1g
-let zb1 = (v(o1p)+v(o1n))/2
-let zd1 = v(x1.cmfb)
-let zb2 = (v(o2p)+v(o2n))/2
-let zd2 = v(x2.cmfb)
-
-* CM loop gain from the two-port with the CMFB path taken as the only non-reciprocal part
-let tc1 = ac3.zc1*(ac3.zc1-zb1)/(ac3.za1*zd1-ac3.zc1^2)
-let tc2 = ac3.zc2*(ac3.zc2-zb2)/(ac3.za2*zd2-ac3.zc2^2)
-let tc1db = db(tc1)
-let tc2db = db(tc2)
-let tc1pm = 180+cph(tc1)*180/pi
-let tc2pm = 180+cph(tc2)*180/pi
-let fc1 = 0
-let fc2 = 0
-let pmc1 = 0
-let pmc2 = 0
-meas ac fc1 when tc1db=0 fall=1
-meas ac fc2 when tc2db=0 fall=1
-if fc1 > 0
-  meas ac pmc1 find tc1pm at=fc1
-end
-if fc2 > 0
-  meas ac pmc2 find tc2pm at=fc2
-end
-
-* report the worse common-mode loop
-if pmc1 > 0 & pmc2 > 0
-  let cm_pm = min(pmc1, pmc2)
-  echo "cm_pm_deg = $&cm_pm"
-  let fc1_mhz = fc1/1e6
-  let fc2_mhz = fc2/1e6
-  echo "ota1_cm_pm_deg = $&pmc1"
-  echo "ota2_cm_pm_deg = $&pmc2"
-  echo "ota1_cm_fu_mhz = $&fc1_mhz"
-  echo "ota2_cm_fu_mhz = $&fc2_mhz"
-end
-
-* power up with the clocks running, input DC paths shortened so they settle in the run
-alter rd1p = 1Meg
-alter rd1n = 1Meg
-alter rin1p = 1Meg
-alter rin1n = 1Meg
-alter rb2p = 1Meg
-alter rb2n = 1Meg
-alter rin2p = 1Meg
-alter rin2n = 1Meg
-alter rcf1 = 1e15
-alter rcf2 = 1e15
-tran 1n 30u 0 10n
-let vocm1 = (v(o1p)+v(o1n))/2
-meas tran ocm1 avg vocm1 from=26u to=30u
-let vocm2 = (v(o2p)+v(o2n))/2
-meas tran ocm2 avg vocm2 from=26u to=30u
-meas tran vcm_avg avg v(vcm) from=26u to=30u
-meas tran idd1 avg i(vm1) from=26u to=30u
-meas tran idd2 avg i(vm2) from=26u to=30u
-let ocm1_err = (ocm1-vcm_avg)*1000
-let ocm2_err = (ocm2-vcm_avg)*1000
-let idd1_ua = idd1*1e6
-let idd2_ua = idd2*1e6
-echo "ota1_out_cm_err_mv = $&ocm1_err"
-echo "ota2_out_cm_err_mv = $&ocm2_err"
-echo "ota1_idd_ua = $&idd1_ua"
-echo "ota2_idd_ua = $&idd2_ua"
+set tstop = 30u
+set tavg = 26u
+set tmax = 10n
+.include ota_loops_measure.inc
 .endc
 .end

@@ -44,57 +44,55 @@ Xsc8 ctn vcm_in p2a p2ab vdd vss bq_tg
 XCcp ctp cbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCcn ctn cbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* C_e damping, bottom plate on the output, top plate switched, 23 units a side (Q near 0.7)
-Xse1 etp x1p p1a p1ab vdd vss bq_tgw
-Xse2 etn x1n p1a p1ab vdd vss bq_tgw
-Xse3 etp vcm_in p2a p2ab vdd vss bq_tgw
-Xse4 etn vcm_in p2a p2ab vdd vss bq_tgw
-XCep1 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep2 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep3 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep4 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep5 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep6 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep7 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep8 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep9 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep10 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep11 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep12 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep13 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep14 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep15 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep16 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep17 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep18 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep19 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep20 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep21 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep22 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep23 etp outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen1 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen2 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen3 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen4 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen5 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen6 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen7 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen8 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen9 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen10 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen11 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen12 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen13 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen14 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen15 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen16 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen17 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen18 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen19 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen20 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen21 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen22 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen23 etn outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* C_e damping, unswitched from the output to the first integrator input, crossed, 23 units a side (Q near 0.7)
+* It stays unswitched so that the first OTA's offset is not sampled onto it each period, which
+* would multiply that offset by (C_g + C_c + C_e)/C_c at the output.
+XCep1 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep2 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep3 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep4 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep5 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep6 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep7 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep8 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep9 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep10 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep11 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep12 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep13 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep14 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep15 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep16 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep17 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep18 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep19 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep20 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep21 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep22 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCep23 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen1 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen2 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen3 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen4 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen5 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen6 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen7 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen8 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen9 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen10 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen11 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen12 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen13 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen14 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen15 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen16 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen17 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen18 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen19 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen20 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen21 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen22 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCen23 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * C_d, first integrator feedback, 16 units a side (f0 = fclk/100)
 XCdp1 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -189,8 +187,6 @@ Cw7 atp vss 5f
 Cw8 atn vss 5f
 Cw9 ctp vss 5f
 Cw10 ctn vss 5f
-Cw11 etp vss 10f
-Cw12 etn vss 10f
 Cw13 v1p vss 10f
 Cw14 v1n vss 10f
 .ends bq
@@ -201,8 +197,3 @@ XMn a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMp a gb b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; passes the mixer common mode near vdd
 .ends bq_tg
 
-* switch for C_e, 2.3 pF
-.subckt bq_tgw a b g gb vdd vss
-XMn a g b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; 4.6 ns on C_e
-XMp a gb b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-.ends bq_tgw

@@ -7,13 +7,19 @@ set passed 0
 set failed 0
 
 # build a deck around a known waveform, with the measurement inlined as signoff does
-proc deck {name circuit measure params analysis} {
+proc deck {name circuits measure params analysis} {
     global work root
     set text "* measurement case $name\n"
-    append text [slurp [file join $root $circuit]]
-    append text "\n.param $params\n.control\nset num_threads=1\n$analysis\n"
-    append text [slurp [file join $root $measure]]
-    append text ".endc\n.end\n"
+    foreach circuit $circuits {
+        append text [slurp [file join $root $circuit]] "\n"
+    }
+    append text "\n.param $params\n"
+    if {$measure ne ""} {
+        append text ".control\nset num_threads=1\n$analysis\n"
+        append text [slurp [file join $root $measure]]
+        append text ".endc\n"
+    }
+    append text ".end\n"
     set path [file join $work $name.sp]
     set out [open $path w]
     puts $out $text
@@ -28,7 +34,7 @@ proc slurp {path} {
     return $text
 }
 
-# run a deck and collect its figures and the number of error lines
+# run a deck and collect its figures, the number of error lines and the log
 proc run {path} {
     catch {exec ngspice -b $path 2>@1} log
     set figures {}
@@ -39,7 +45,7 @@ proc run {path} {
         }
         if {[regexp -nocase {error} $line]} { incr errors }
     }
-    return [list $figures $errors]
+    return [list $figures $errors $log]
 }
 
 proc figure {figures name} {
