@@ -28,6 +28,7 @@ measure-tests:
 	tclsh tests/measure/clkgen_measure.tcl
 	tclsh tests/measure/mixer_measure.tcl
 	tclsh tests/measure/bq_response_measure.tcl
+	tclsh tests/measure/headroom_measure.tcl
 
 signoff:
 	@mkdir -p build; set -o pipefail; signoff run $(CONFIG) -j $(JOBS) | tee build/signoff.log

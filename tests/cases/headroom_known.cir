@@ -1,0 +1,60 @@
+* devices of the TIA and mixer at known margins: every one 100 mV into saturation but the one
+* that margin_a and margin_b set, with level-1 stand-ins for the kit's models
+.param margin_a=0.1 margin_b=0.1
+Vhi hi 0 1.8
+Vgn gn 0 1.0
+Vgp gp 0 0.8
+.model nstand nmos level=1 vto=0.4 kp=100u gamma=0 lambda=0
+.model pstand pmos level=1 vto=-0.4 kp=50u gamma=0 lambda=0
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1
+Msky130_fd_pr__nfet_01v8 d g s b nstand w={w*1e-6} l={l*1e-6}
+.ends sky130_fd_pr__nfet_01v8
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b w=1 l=1
+Msky130_fd_pr__nfet_01v8_lvt d g s b nstand w={w*1e-6} l={l*1e-6}
+.ends sky130_fd_pr__nfet_01v8_lvt
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b w=1 l=1
+Msky130_fd_pr__pfet_01v8_lvt d g s b pstand w={w*1e-6} l={l*1e-6}
+.ends sky130_fd_pr__pfet_01v8_lvt
+.subckt stand_core hi gn gp
+Vxmpcp dxmpcp 0 {1.8-0.6-0.1}
+Xmpcp dxmpcp gp hi hi sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+Vxmpcn dxmpcn 0 {1.8-0.6-0.1}
+Xmpcn dxmpcn gp hi hi sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+Vxmncp dxmncp 0 {0.6+0.1}
+Xmncp dxmncp gn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1
+Vxmncn dxmncn 0 {0.6+0.1}
+Xmncn dxmncn gn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1
+Vxmfp dxmfp 0 {1.8-0.6-margin_a}
+Xmfp dxmfp gp hi hi sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+Vxmfn dxmfn 0 {1.8-0.6-0.1}
+Xmfn dxmfn gp hi hi sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+Vxmcp dxmcp 0 {1.8-0.6-0.1}
+Xmcp dxmcp gp hi hi sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+Vxmcn dxmcn 0 {1.8-0.6-0.1}
+Xmcn dxmcn gp hi hi sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+Vxmsp dxmsp 0 {0.6+0.1}
+Xmsp dxmsp gn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1
+Vxmsn dxmsn 0 {0.6+0.1}
+Xmsn dxmsn gn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1
+Vxmt dxmt 0 {0.6+0.1}
+Xmt dxmt gn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1
+Vxm1 dxm1 0 {0.6+0.1}
+Xm1 dxm1 gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1
+Vxm2 dxm2 0 {0.6+0.1}
+Xm2 dxm2 gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1
+.ends stand_core
+.subckt stand_tia hi gn gp
+Xcore hi gn gp stand_core
+.ends stand_tia
+.subckt stand_mixer hi gn gp
+Vxm1 dxm1 0 {0.6+0.1}
+Xm1 dxm1 gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1
+Vxm2 dxm2 0 {0.6+0.1}
+Xm2 dxm2 gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1
+Vxmt1 dxmt1 0 {0.6+margin_b}
+Xmt1 dxmt1 gn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1
+Vxmt2 dxmt2 0 {0.6+0.1}
+Xmt2 dxmt2 gn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1
+.ends stand_mixer
+Xt hi gn gp stand_tia
+Xm hi gn gp stand_mixer

@@ -25,6 +25,15 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   ff_cold, on its floor. The delay stages were lengthened to L 3 and L 1.6, which gives
   4.0 to 8.8 ns and 1.15 to 2.7 ns over the corners.
 
+## Biquad
+
+- The first cut switched the top plate of C_e between VCM_IN and the first integrator input, as
+  the other branches are. The dark output then spread with a sigma of about 45 mV over mismatch
+  samples at tt, because each period sampled the first OTA's offset onto C_e, which multiplies
+  that offset by (C_g + C_c + C_e)/C_c = 26 at the output. C_e is the unswitched damping
+  capacitor of the E-circuit, so it now runs straight from the output to the first integrator
+  input. The offset gain is 1 + K = 3, and four samples at tt give a sigma of 7 mV.
+
 ## Biquad OTA
 
 - An ideal 10 uA bias source in a power-up transient pushed `ib` far above vdd and stopped the
