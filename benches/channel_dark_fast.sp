@@ -6,8 +6,8 @@
 .control
 set num_threads=1
 save v(outp) v(outn)
-set tfrom = 55u
-set tstop = 60u
+set tfrom = 40u
+set tstop = 45u
 tran 20n $tstop
 .include dark_measure.inc
 .endc

@@ -94,7 +94,7 @@ OpenROAD flow.
 ## Run time
 
 CPU time of each bench at tt on one thread, from the runs above: channel_fast 2 min 36 s,
-channel_slow 2 min 51 s, one channel_dark_fast sample about 80 s, bq_response 2 min 46 s,
+channel_slow 2 min 51 s, one channel_dark_fast sample about 60 s, bq_response 2 min 46 s,
 bq_settle 50 s, ota_fast 17 s, ota_slow 9 s, clkgen_phases 10 s, tia_fast, tia_slow, tia_noise,
 bias_start, headroom and mixer_pole under 4 s each. The offset rows run ten samples at each of
 five corners in both ranges, 100 runs in all, which is most of a CI run.

@@ -59,7 +59,9 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   another model bin.
 - The channel segments were shortened to 40 us of dark time and 45 us for each amplitude in the
   fast range (eight times that in the slow range), with the output averaged over one carrier
-  period. The biquad settles to 0.1% in about 35 us.
+  period. The biquad settles to 0.1% in about 35 us. A dark run at tt settles to within 0.05 mV
+  of its final offset 35 us after the start of the supply ramp, so the dark runs stop at 45 us
+  (fast) and 360 us (slow).
 
 ## Measurements
 
