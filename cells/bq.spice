@@ -21,10 +21,10 @@ XCgn1 gtn gbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCgn2 gtn gbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * C_a, first to second integrator, delayed and crossed, 1 unit a side
-Xsa1 v1p abp p2 p2b vdd vss bq_tg
-Xsa2 v1n abn p2 p2b vdd vss bq_tg
-Xsa3 abp vcm_out p1 p1b vdd vss bq_tg
-Xsa4 abn vcm_out p1 p1b vdd vss bq_tg
+Xsa1 v1p abp p2 p2b vdd vss bq_tgm
+Xsa2 v1n abn p2 p2b vdd vss bq_tgm
+Xsa3 abp vcm_out p1 p1b vdd vss bq_tgm
+Xsa4 abn vcm_out p1 p1b vdd vss bq_tgm
 Xsa5 atp vcm_in p2a p2ab vdd vss bq_tg
 Xsa6 atn vcm_in p2a p2ab vdd vss bq_tg
 Xsa7 atp x2p p1a p1ab vdd vss bq_tg
@@ -33,10 +33,10 @@ XCap atp abp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCan atn abn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * C_c, output to first integrator, delay-free and crossed, 1 unit a side
-Xsc1 outp cbp p1 p1b vdd vss bq_tg
-Xsc2 outn cbn p1 p1b vdd vss bq_tg
-Xsc3 cbp vcm_out p2 p2b vdd vss bq_tg
-Xsc4 cbn vcm_out p2 p2b vdd vss bq_tg
+Xsc1 outp cbp p1 p1b vdd vss bq_tgm
+Xsc2 outn cbn p1 p1b vdd vss bq_tgm
+Xsc3 cbp vcm_out p2 p2b vdd vss bq_tgm
+Xsc4 cbn vcm_out p2 p2b vdd vss bq_tgm
 Xsc5 ctp x1p p1a p1ab vdd vss bq_tg
 Xsc6 ctn x1n p1a p1ab vdd vss bq_tg
 Xsc7 ctp vcm_in p2a p2ab vdd vss bq_tg
@@ -191,9 +191,16 @@ Cw13 v1p vss 10f
 Cw14 v1n vss 10f
 .ends bq
 
-* switch for the unit branches
+* switch for the top plates and the mixer side
 .subckt bq_tg a b g gb vdd vss
 XMn a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; near 2 kohm, tau well under 1 ns on 200 fF
 XMp a gb b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; passes the mixer common mode near vdd
 .ends bq_tg
 
+* switch for bottom plates near mid-rail
+* Both devices are lvt, because at ss_cold and 1.62 V a standard pair barely conducts at 0.8 V and
+* left C_c and C_a short of their reset at 4 MHz, which raised the filter gain by 1.5 dB.
+.subckt bq_tgm a b g gb vdd vss
+XMn a g b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; about 2 kohm at 0.8 V, ss_cold
+XMp a gb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+.ends bq_tgm

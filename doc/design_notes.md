@@ -34,6 +34,14 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   capacitor of the E-circuit, so it now runs straight from the output to the first integrator
   input. The offset gain is 1 + K = 3, and four samples at tt give a sigma of 7 mV.
 
+- At ss_cold in the fast range the channel gain read 98.5 dBOhm against 96.8 in the slow range,
+  and the biquad alone gave 2.38 instead of 2. The bottom-plate switches of C_c and C_a work near
+  0.8 V, where a standard transmission gate barely conducts at 1.62 V and -40 C, so C_c was not
+  fully reset in a 110 ns phase and delivered too little charge. Those eight switches are lvt
+  and twice as wide, which brings the fast range to 96.9 dBOhm at ss_cold. The top-plate
+  switches stay standard, because they sit at VCM_IN where the NMOS has ample overdrive, and
+  their leakage reaches the virtual grounds.
+
 ## Biquad OTA
 
 - An ideal 10 uA bias source in a power-up transient pushed `ib` far above vdd and stopped the
