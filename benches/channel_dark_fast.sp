@@ -6,8 +6,8 @@
 .control
 set num_threads=1
 save v(outp) v(outn)
-set tfrom = 40u
-set tstop = 45u
+set tfrom = 35u
+set tstop = 40u
 tran 20n $tstop
 .include dark_measure.inc
 .endc

@@ -6,8 +6,8 @@
 .control
 set num_threads=1
 save v(outp) v(outn)
-set tfrom = 320u
-set tstop = 360u
+set tfrom = 240u
+set tstop = 280u
 tran 160n $tstop
 .include dark_measure.inc
 .endc

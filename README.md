@@ -49,7 +49,7 @@ Rows not met yet are listed in `signoff/pending`.
 | biquad OTA DC gain | at least 60 dB | 70.1 | 66.9 | ota_fast, ota_slow |
 | biquad OTA differential PM, worse loop | at least 55 deg | 84.5 | 83.0 | ota_fast, ota_slow |
 | biquad OTA common-mode PM, worse loop | at least 45 deg | 79.2 | 84.4 | ota_fast, ota_slow |
-| biquad settling error, largest update | at most 0.1% | 0.011 | | bq_settle |
+| biquad settling error, largest update | at most 0.1% | 0.004 | | bq_settle |
 | TIA differential PM | at least 45 deg | 82.0 | 82.6 | tia_fast, tia_slow |
 | TIA common-mode PM | at least 45 deg | 61.8 | 65.1 | tia_fast, tia_slow |
 | bias start-up, 1 us and 1 ms ramps | at most 20 us | 0.23 and 0 | | bias_start |
@@ -94,7 +94,9 @@ OpenROAD flow.
 ## Run time
 
 CPU time of each bench at tt on one thread, from the runs above: channel_fast 2 min 36 s,
-channel_slow 2 min 51 s, one channel_dark_fast sample about 60 s, bq_response 2 min 46 s,
-bq_settle 50 s, ota_fast 17 s, ota_slow 9 s, clkgen_phases 10 s, tia_fast, tia_slow, tia_noise,
-bias_start, headroom and mixer_pole under 4 s each. The offset rows run ten samples at each of
-five corners in both ranges, 100 runs in all, which is most of a CI run.
+channel_slow 2 min 51 s, bq_response 2 min 46 s, bq_settle 50 s, ota_fast 17 s, ota_slow 9 s,
+clkgen_phases 10 s, and tia_fast, tia_slow, tia_noise, bias_start, headroom and mixer_pole under
+4 s each. A channel_dark_fast sample of 60 us took about 80 s, and the dark runs now stop at 40 us
+(fast) and 280 us (slow). The offset rows run ten samples at each of five corners in both ranges,
+100 runs in all, which is most of a CI run. A whole `signoff run` with 60 us and 440 us dark runs
+took 40 min on 8 cores and 228 CPU-minutes, so on 2 cores you should expect well over an hour.

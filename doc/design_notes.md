@@ -80,5 +80,8 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   switches, and read 0.13% on a biquad that had settled to 0.03%.
 - ngspice's `meas avg` returns a value for a window that runs past the end of the run instead of
   failing. The channel measurement checks the run's end time before it prints.
+- Cutting the biquad response window to one period after 40 us of tone failed the known-answer
+  case with Q = 1.4, whose tone transient had not decayed, so the bench keeps its two-period
+  window from 110 us to 160 us.
 - The sum-frequency projection leaked baseband at the window edges and read -62 dB for a -60 dB
   term. The mean is removed before the projection.
