@@ -6,7 +6,7 @@
 XMP1 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; lvt keeps V_SG near 0.85 V at ss cold
 XMP2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; core mirror diode
 XMN1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; K = 1 side, long for matching
-XMN2A pbias nbias source_rb vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32 ; K = 4 side, four copies of XMN1, 4 units
+XMN2A pbias nbias source_rb vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 as=2.32 ad=2.32 ps=18.32 pd=18.32 ; K = 4 side, four copies of XMN1
 XRB source_rb vss vss sky130_fd_pr__res_high_po w=1 l=91.5 ; R_B sets 2.5 uA at tt
 
 * Start the core

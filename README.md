@@ -34,30 +34,33 @@ capacitor set serves both ranges.
 
 ## Results
 
-All figures below are from the schematic (transistors with estimated wire loads), made by
-`signoff sim signoff/gophase.toml BENCH --corner tt` on this revision. The corner figures are
-those of the last whole `signoff run`, in `build/signoff/gophase/spec/table.md` after `make test`.
-Rows not met yet are listed in `signoff/pending`.
+The figures below are from the schematic (transistors with estimated wire loads). The tt columns
+come from `signoff sim signoff/gophase.toml BENCH --corner tt`, and the worst-corner column from
+the whole `signoff run` of `make test` over tt, ss_cold, ss_hot, ff_cold and ff_hot, whose table
+is left in `build/signoff/gophase/spec/table.md`. Rows not met yet are listed in `signoff/pending`.
 
-| row | limit | fast, tt | slow, tt | bench |
-|---|---|---|---|---|
-| conversion gain, 0.5 uA | 95.5 to 96.5 dBOhm | 96.09 | 95.94 | channel_fast, channel_slow |
-| conversion gain, 5 uA | 95.5 to 96.5 dBOhm | 95.87 | 95.71 | channel_fast, channel_slow |
-| sum-frequency term | at most -30 dB | -58.8 | -45.1 | channel_fast, channel_slow |
-| supply current | at most 1.2 mA fast, 0.35 mA slow (stretch) | 0.724 | 0.231 | channel_fast, channel_slow |
-| TIA input noise at the carrier | at most 1.5 pA/rtHz (stretch) | 0.87 | 1.11 | tia_noise |
-| biquad OTA DC gain | at least 60 dB | 70.1 | 66.9 | ota_fast, ota_slow |
-| biquad OTA differential PM, worse loop | at least 55 deg | 84.5 | 83.0 | ota_fast, ota_slow |
-| biquad OTA common-mode PM, worse loop | at least 45 deg | 79.2 | 84.4 | ota_fast, ota_slow |
-| biquad settling error, largest update | at most 0.1% | 0.004 | | bq_settle |
-| TIA differential PM | at least 45 deg | 82.0 | 82.6 | tia_fast, tia_slow |
-| TIA common-mode PM | at least 45 deg | 61.8 | 65.1 | tia_fast, tia_slow |
-| bias start-up, 1 us and 1 ms ramps | at most 20 us | 0.23 and 0 | | bias_start |
+| row | limit | fast, tt | slow, tt | worst over corners | bench |
+|---|---|---|---|---|---|
+| conversion gain, 0.5 uA | 95.5 to 96.5 dBOhm at tt, 93.5 to 98.5 at every corner | 96.08 | 95.94 | 94.38 (slow, ff_hot) to 97.18 (fast) | channel_fast, channel_slow |
+| conversion gain, 5 uA | as above | 95.87 | 95.71 | as above | channel_fast, channel_slow |
+| sum-frequency term | at most -30 dB | -58.9 | -45.1 | -44.3 (slow, ff_cold) | channel_fast, channel_slow |
+| dark offset, mean +- 3 sigma of 10 samples | within +-25 mV | | | 17.7 fast, 19.7 slow (ss_cold) | channel_dark_fast, channel_dark_slow |
+| supply current | at most 1.2 mA fast, 0.35 mA slow (stretch), at tt | 0.724 | 0.231 | | channel_fast, channel_slow |
+| TIA input noise at the carrier | at most 1.5 pA/rtHz (stretch), at tt | 0.87 | 1.11 | | tia_noise |
+| biquad OTA DC gain | at least 60 dB | 70.1 | 66.9 | 66.5 fast (ss_hot), 64.8 slow (ss_cold) | ota_fast, ota_slow |
+| biquad OTA differential PM, worse loop | at least 55 deg | 84.5 | 83.0 | 81.9 (slow, ff_hot) | ota_fast, ota_slow |
+| biquad OTA common-mode PM, worse loop | at least 45 deg | 79.2 | 84.4 | 75.6 (fast, ss_cold) | ota_fast, ota_slow |
+| biquad settling error, largest update | at most 0.1% | 0.004 | | 0.065 (ss_hot) | bq_settle |
+| TIA differential PM | at least 45 deg | 82.0 | 82.6 | 81.5 (fast, ff_hot) | tia_fast, tia_slow |
+| TIA common-mode PM | at least 45 deg | 61.8 | 65.1 | 50.8 (fast, ff_hot) | tia_fast, tia_slow |
+| bias start-up, 1 us and 1 ms ramps | at most 20 us | 0.23 and 0 | | 0.48 (ss_cold) | bias_start |
 
-The project's own rows check the plan review's cases on the blocks alone. At tt the mixer load
-pole is 69.9 kHz (at most 100 kHz), the biquad DC gain is 1.995 with its response at fclk/100
-3.20 dB below DC, the clock non-overlap is 6.3 ns with a 1.7 ns advance, and the least
-saturation margin of the TIA output devices and the mixer pair at the 10 uA peak is 52 mV.
+The project's own rows check the plan review's cases on the blocks alone. Over the corners the
+mixer load pole lies between 52 and 94 kHz (at most 100 kHz), the biquad DC gain between 1.994
+and 1.997 with its response at fclk/100 3.20 dB below DC, the clock non-overlap between 4.0 and
+9.96 ns with a 1.15 to 2.67 ns advance. The least saturation margin of the TIA output devices and
+the mixer pair at the 10 uA peak is 52 mV at tt but -103 mV at ss_hot in the fast range, which is
+open in `signoff/pending`.
 
 ## Using it
 
