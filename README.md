@@ -101,5 +101,5 @@ channel_slow 2 min 51 s, bq_response 2 min 46 s, bq_settle 50 s, ota_fast 17 s, 
 clkgen_phases 10 s, and tia_fast, tia_slow, tia_noise, bias_start, headroom and mixer_pole under
 4 s each. A channel_dark_fast sample of 60 us took about 80 s, and the dark runs now stop at 40 us
 (fast) and 280 us (slow). The offset rows run ten samples at each of five corners in both ranges,
-100 runs in all, which is most of a CI run. A whole `signoff run` with 60 us and 440 us dark runs
-took 40 min on 8 cores and 228 CPU-minutes, so on 2 cores you should expect well over an hour.
+100 runs in all, which is most of a CI run. A whole `bash .ci/run` in a fresh clone took 32 min
+on 8 cores and 190 CPU-minutes, so on 2 cores you should expect about an hour and a half.

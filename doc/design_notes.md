@@ -32,7 +32,8 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   samples at tt, because each period sampled the first OTA's offset onto C_e, which multiplies
   that offset by (C_g + C_c + C_e)/C_c = 26 at the output. C_e is the unswitched damping
   capacitor of the E-circuit, so it now runs straight from the output to the first integrator
-  input. The offset gain is 1 + K = 3, and four samples at tt give a sigma of 7 mV.
+  input. The offset gain is 1 + K = 3, and ten samples at each corner now give a sigma of 4.3 to
+  5.5 mV.
 
 - At ss_cold in the fast range the channel gain read 98.5 dBOhm against 96.8 in the slow range,
   and the biquad alone gave 2.38 instead of 2. The bottom-plate switches of C_c and C_a work near
@@ -68,8 +69,9 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
 - The channel segments were shortened to 40 us of dark time and 45 us for each amplitude in the
   fast range (eight times that in the slow range), with the output averaged over one carrier
   period. The biquad settles to 0.1% in about 35 us. A dark run at tt settles to within 0.05 mV
-  of its final offset 35 us after the start of the supply ramp, so the dark runs stop at 45 us
-  (fast) and 360 us (slow).
+  of its final offset 35 us after the start of the supply ramp, so the fast dark run stops at
+  40 us and averages its last carrier period. The slow one stops at 280 us, which leaves the
+  biquad's eight times slower settling its 240 us.
 
 ## Measurements
 
