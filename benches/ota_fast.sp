@@ -1,5 +1,5 @@
 * bq_ota loop stability, fast range
-.param ibias=10u period=250n
+.param ibias=12.5u period=250n
 .include ota_loops.inc
 .control
 set num_threads=1

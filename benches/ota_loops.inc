@@ -64,6 +64,13 @@ Bdc2 vdc2 0 V=2*v(vcmi)-v(vcm)
 Cl2p n2p 0 3.41p
 Cl2n n2n 0 3.41p
 
+* CMFB bank as operated: each output meets a freshly reset bank capacitor twice a period
+.param cbank=35f rbank={period/(2*cbank)}
+Rbk1p o1p vcm {rbank}
+Rbk1n o1n vcm {rbank}
+Rbk2p o2p vcm {rbank}
+Rbk2n o2n vcm {rbank}
+
 * hold each CMFB node at the level its switched capacitors settle to
 * The frozen phase leaves the node floating. 100 Meg is used because the off
 * switches leak about as much as 10 G would carry.

@@ -129,6 +129,11 @@ alter rin2p = 1Meg
 alter rin2n = 1Meg
 alter rcf1 = 1e15
 alter rcf2 = 1e15
+* the clocked bank itself is present now
+alter rbk1p = 1e15
+alter rbk1n = 1e15
+alter rbk2p = 1e15
+alter rbk2n = 1e15
 tran 1n $tstop 0 $tmax
 let vocm1 = (v(o1p)+v(o1n))/2
 meas tran ocm1 avg vocm1 from=$tavg to=$tstop

@@ -1,5 +1,5 @@
 * bq_ota loop stability, slow range
-.param ibias=2.5u period=2u
+.param ibias=3.125u period=2u
 .include ota_loops.inc
 .control
 set num_threads=1

@@ -33,12 +33,12 @@ XMTIA0 ib_tia pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 
 XMTIA ib_tia pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74 ; 3 units
 
 * Source the first OTA bias
-XMOTA10 ib_ota1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMOTA1 ib_ota1 pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74 ; 3 units
+XMOTA10 ib_ota1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; 1.25 units, 3.1 uA left in the slow range
+XMOTA1 ib_ota1 pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 nf=3 as=4.35 ad=4.35 ps=31.74 pd=31.74 ; 3.75 units, 12.5 uA in all for gm against the CMFB bank load
 
 * Source the second OTA bias
-XMOTA20 ib_ota2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMOTA2 ib_ota2 pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74 ; 3 units
+XMOTA20 ib_ota2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; 1.25 units, 3.1 uA left in the slow range
+XMOTA2 ib_ota2 pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 nf=3 as=4.35 ad=4.35 ps=31.74 pd=31.74 ; 3.75 units, 12.5 uA in all for gm against the CMFB bank load
 
 * Generate the V_GS over R current
 * Follower XMVB holds V_GS of XMVA across R2 and returns the R2 current to the I_Z summing diode

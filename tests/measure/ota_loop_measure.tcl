@@ -25,13 +25,16 @@ set load2 [expr {(3.41 + 1.6*0.15/(1.6 + 0.15))*1e-12}]
 set sense 50e-15
 set cmload [expr {50e-15*100e-15/200e-15}]
 
+# output resistance with the switched CMFB bank, 1/(2 C fclk) a side at 35 fF and 4 MHz
+set rout [expr {1.0/(1.0/1e7 + 2*35e-15/250e-9)}]
+
 proc expected {scale1 scale2} {
-    global gm gcm wp wcm beta1 beta2 load1 load2 sense cmload
+    global gm gcm wp wcm beta1 beta2 load1 load2 sense cmload rout
     set dm1 [margin [expr {$gm*$scale1*$beta1/($load1 + $sense)}] $wp]
     set dm2 [margin [expr {$gm*$scale2*$beta2/($load2 + $sense)}] $wp]
     set cm1 [margin [expr {$gcm*$scale1**3*0.5/($load1 + $cmload)}] $wcm]
     set cm2 [margin [expr {$gcm*$scale2**3*0.5/($load2 + $cmload)}] $wcm]
-    set gain [expr {20*log10($gm*1e7*min($scale1, $scale2))}]
+    set gain [expr {20*log10($gm*$rout*min($scale1, $scale2))}]
     return [list [expr {min($dm1, $dm2)}] [expr {min($cm1, $cm2)}] $gain]
 }
 

@@ -56,6 +56,19 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
 - With the clocks frozen, the CMFB node has no DC path, and a 10 Gohm hold lost against the
   off-switch leakage. The loop benches hold it through 100 Mohm at the level that the switched
   capacitors settle to.
+- The loop benches froze the clocks and so left out the CMFB bank, which meets each output freshly
+  reset twice a period and loads it like 1/(2 C_bank fclk), 2.5 Mohm a side with 50 fF banks in the
+  fast range. With that resistance in ota_fast the DC gain read 58.1 dB at ss_hot against the 60 dB
+  row. The sinks are now L = 6, the NMOS cascodes L = 2 and the PMOS cascodes L = 3 for output
+  resistance, the bias is 12.5 uA (3.1 uA slow) for gm, and the bank units are 35 fF. That gives
+  61.2 dB at ss_hot with the bank in the bench.
+- A 25 fF bank gave 62.4 dB at ss_hot but raised the biquad settling error at ss_cold from 0.02%
+  to 0.09%, so the bank stays at 35 fF (0.022%).
+- The first cut of the offset repair made the loads W 4 L 4 a finger for a higher overdrive.
+  Their V_SD,sat of 0.37 V at tt left them in triode under the cascode bias set for 0.3 V, and the
+  gain fell to 55.6 dB at ss_hot. The loads are W 8 L 2 a finger (V_SD,sat 0.21 V), and the input
+  pair is doubled to 240 um2 a side, which brings the first OTA's sigma(V_os) from about 2.3 mV to
+  1.4 mV by the kit's V_T mismatch.
 
 ## Simulation time
 
