@@ -1,17 +1,4 @@
 * gophase dark offset, slow range
-.param fc=25k fclk=500k speed=0
-* keep the photocurrent dark for the whole run
-.param t1=1 t2=2 t3=3 tavg=1
 .param mc_mm_switch=1
-.include ../cells/gophase.spice
-.include ../cells/bq.spice
-.include channel.inc
-.control
-set num_threads=1
-save v(outp) v(outn)
-set tfrom = 240u
-set tstop = 280u
-tran 160n $tstop
-.include dark_measure.inc
-.endc
+.include dark_slow.inc
 .end

@@ -1,4 +1,4 @@
-* TIA loop stability and transfer, full bias
-.param ibias=10u
+* TIA loop stability and transfer, fast range
+.param speed=1
 .include tia_loops.inc
 .end

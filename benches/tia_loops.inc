@@ -1,11 +1,24 @@
 * TIA loop bench body, shared by the fast and slow decks
 
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-Vocm vocm 0 dc 0.9 pwl(0 0 10u 0.9)
+
+* drive the range pin through 10 kohm from a ramped source
+Vspd spds 0 dc {speed*vdd} pwl(0 0 10u {speed*vdd})
+Rspd spds speed 10k
+
+* bias each copy from its own bias cell, unused outputs loaded by their diodes
+Xbias vdd 0 speed ibs ib1 ib2 iz vocm vcmi vcmo bias
+XMd1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=6 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
+XMd2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=6 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
+XMdz iz iz 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+Xbiasl vdd 0 speed ibsl ib1l ib2l izl vocml vcmil vcmol bias
+XMd1l ib1l ib1l 0 0 sky130_fd_pr__nfet_01v8 w=8 l=6 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
+XMd2l ib2l ib2l 0 0 sky130_fd_pr__nfet_01v8 w=8 l=6 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
+XMdzl izl izl 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * measure supply current, DC transfer and bandwidth on the whole cell
 Vsup vdd vddt 0
-Iib vdd ib {ibias}
+Vib ibs ib 0
 Xtia vddt 0 pd pdd outp outn ib vocm tia
 Cpd pd 0 2p
 Cpdd pdd 0 2p
@@ -14,8 +27,8 @@ Cloadp outp 0 50f
 Cloadn outn 0 50f
 
 * open both loops of a second copy, each break closed at DC
-Iibl vdd ibl {ibias}
-Xcore vdd 0 inpl innl outpl outnl ibl vocm cmo cmi tia_core
+Vibl ibsl ibl 0
+Xcore vdd 0 inpl innl outpl outnl ibl vocml cmo cmi tia_core
 Xfbp outpl fbp 0 tia_feedback
 Xfbn outnl fbn 0 tia_feedback
 Cpdl inpl 0 2p
@@ -31,15 +44,17 @@ Iinjc 0 cmo dc 0 ac 0
 
 .control
 set num_threads=1
-save outp outn pd vocm vsup#branch inpl innl fbp fbn cmi cmo outpl outnl vinjp#branch vinjn#branch vinjc#branch
+save outp outn pd vocm vocml vsup#branch vib#branch vibl#branch inpl innl fbp fbn cmi cmo outpl outnl vinjp#branch vinjn#branch vinjc#branch
 
-* check the operating point of the opened copy
+* check that the bias runs and the opened copy sits at its common mode
+* A bias cell left in its zero-current state also gives outputs near a zero VOCM, so test both.
 op
-let cm_err = abs((v(outpl) + v(outnl))/2 - v(vocm))
+let ib_ua = i(vibl)*1e6
+let cm_err = abs((v(outpl) + v(outnl))/2 - v(vocml))
 let dm_err = abs(v(outpl) - v(outnl))
-let op_ok = (cm_err lt 0.1) and (dm_err lt 0.05)
+let op_ok = (ib_ua gt 1) and (v(vocml) gt 0.5) and (cm_err lt 0.1) and (dm_err lt 0.05)
 if op_ok eq 0
-  echo "operating point of the opened loops is off: cm $&cm_err dm $&dm_err"
+  echo "operating point of the opened loops is off: bias $&ib_ua uA, cm $&cm_err dm $&dm_err"
 end
 
 * inject differential voltage, then differential current (Middlebrook)

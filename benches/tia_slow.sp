@@ -1,4 +1,4 @@
-* TIA loop stability and transfer, bias cut by four
-.param ibias=2.5u
+* TIA loop stability and transfer, slow range
+.param speed=0
 .include tia_loops.inc
 .end

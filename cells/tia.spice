@@ -13,13 +13,13 @@ XMLPC vbp vbn vbpy vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.5
 XMLC vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; PMOS cascode bias
 
 * PMOS references and cascode biases
-XMPB vbpx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 ; PMOS unit
-XMPBC vbp vbpc vbpx vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58 ; cascode, matches the drain voltage of the folding sources
-XMPCA vbpcx vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; in triode, sets the folding source drain voltage
-XMPCB vbpc vbpc vbpcx vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58 ; output cascode replica
+XMPB vbpx vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; PMOS unit
+XMPBC vbp vbpc vbpx vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58 ; cascode, matches the drain voltage of the folding sources
+XMPCA vbpcx vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; holds the folding sources 25 to 100 mV into saturation
+XMPCB vbpc vbpc vbpcx vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58 ; output cascode replica
 * Feed vbn from vbpc, not vbp. vbp is pulled down through a cascode gated by vbn,
 * and that loop has a zero-current state at power-up.
-XMPN vbn vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; half the triode device
+XMPN vbn vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 ; half of XMPCA
 XMNC vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; starved, keeps the sinks in saturation
 
 * input pair
@@ -27,14 +27,14 @@ XM1 foldp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 as=34.8 ad=34.8 p
 XM2 foldn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 as=34.8 ad=34.8 ps=240.6 pd=240.6
 
 * folding sources, fixed and common-mode controlled
-XMFp foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 as=14.5 ad=14.5 ps=102.9 pd=102.9 ; fixed, 5 units
-XMCp foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 as=8.7 ad=8.7 ps=63.48 pd=63.48 ; controlled, 6 units
-XMFn foldn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 as=14.5 ad=14.5 ps=102.9 pd=102.9 ; fixed, 5 units
-XMCn foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 as=8.7 ad=8.7 ps=63.48 pd=63.48 ; controlled, 6 units
+XMFp foldp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=6 as=34.8 ad=34.8 ps=243.48 pd=243.48 ; fixed, 6 units, so the common-mode amplifier balances at 5 uA in the slow range
+XMCp foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=6 as=13.05 ad=13.05 ps=93.48 pd=93.48 ; controlled, 6 units
+XMFn foldn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=6 as=34.8 ad=34.8 ps=243.48 pd=243.48 ; fixed, 6 units
+XMCn foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 nf=6 as=13.05 ad=13.05 ps=93.48 pd=93.48 ; controlled, 6 units
 
 * cascodes
-XMPCP outp vbpc foldp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 as=17.4 ad=17.4 ps=120.6 pd=120.6 ; wide, so V_SG moves little with the photocurrent
-XMPCN outn vbpc foldn vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 as=17.4 ad=17.4 ps=120.6 pd=120.6
+XMPCP outp vbpc foldp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 as=34.8 ad=34.8 ps=240.58 pd=240.58 ; wide for a low saturation voltage at 1.62 V and 125 C
+XMPCN outn vbpc foldn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 as=34.8 ad=34.8 ps=240.58 pd=240.58
 XMNCP outp vbn sinkp vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 XMNCN outn vbn sinkn vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
@@ -46,11 +46,11 @@ XCSN outn cmout sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 Cbpsp cmout vss 5f
 
 * common-mode amplifier
-XMA1 cmdrain cmin cmtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; moderate inversion, sets the common-mode loop bandwidth
-XMA2 cmctl vocm cmtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMA3 cmdrain cmdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 as=2.175 ad=2.175 ps=15.58 pd=15.58 ; load for symmetry
-XMA4 cmx cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 as=2.175 ad=2.175 ps=15.58 pd=15.58
-XMA4C cmctl vbpc cmx vdd sky130_fd_pr__pfet_01v8_lvt w=22.5 l=0.5 as=6.525 ad=6.525 ps=45.58 pd=45.58 ; cascode, matches the controlled sources
+XMA1 cmdrain cmin cmtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 as=1.74 ad=1.74 ps=12.58 pd=12.58 ; long, keeps the common-mode loop slow for phase margin
+XMA2 cmctl vocm cmtail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMA3 cmdrain cmdrain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.25 l=0.5 as=3.2625 ad=3.2625 ps=23.08 pd=23.08 ; load for symmetry
+XMA4 cmx cmctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.25 l=0.5 as=3.2625 ad=3.2625 ps=23.08 pd=23.08
+XMA4C cmctl vbpc cmx vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=0.5 as=13.05 ad=13.05 ps=90.58 pd=90.58 ; cascode, matches the controlled sources
 
 * wire loads
 Cwfp foldp vss 5f

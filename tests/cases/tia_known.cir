@@ -1,6 +1,26 @@
 * behavioural TIA core with a known loop gain, for the loop measurement checks
 .param gm=1m fp=300meg gcm=0.5m fcm=100meg ro=1e7 rsense=500k rf=50k cf=0.659p ccm=5f
+.param ibias=10u vocm_level=0.9
+
+* bias stand-in with a set TIA bias current and output common mode
+.subckt bias vdd vss speed ib_tia ib_ota1 ib_ota2 iz_mix vocm_tia vcm_in vcm_out
+Iib vdd ib_tia {ibias}
+Iota1 vdd ib_ota1 {ibias}
+Iota2 vdd ib_ota2 {ibias}
+Iz vdd iz_mix 10u
+Vocm vocm_tia vss {vocm_level}
+Rin vcm_in vss 1meg
+Rout vcm_out vss 1meg
+.ends bias
+
+* level-1 stand-in for the diodes that load the unused bias outputs
+.model nstand nmos level=1 vto=0.4 kp=100u
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 nf=1 as=0 ad=0 ps=0 pd=0
+Msky130_fd_pr__nfet_01v8 d g s b nstand w={w*1e-6} l={l*1e-6}
+.ends sky130_fd_pr__nfet_01v8
+
 .subckt tia_core vdd vss inp inn outp outn ib vocm cmout cmin
+Rib ib vss 10k
 Ed d vss inp inn 1
 Rp d df 1k
 Cp df vss {1/(6.283185307*1k*fp)}

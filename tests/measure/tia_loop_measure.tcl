@@ -58,7 +58,7 @@ proc margin {kind} {
 }
 
 proc tia {name params} {
-    run [deck $name {tests/cases/tia_known.cir benches/tia_loops.inc} {} "vdd=1.8 ibias=10u $params" {}]
+    run [deck $name {tests/cases/tia_known.cir benches/tia_loops.inc} {} "vdd=1.8 speed=1 $params" {}]
 }
 
 puts "tia_loop_measure: known loops"
@@ -73,5 +73,15 @@ puts "tia_loop_measure: no crossing"
 lassign [tia dead {gm=1n gcm=1n}] figures errors
 check dead_dm [expr {![dict exists $figures dm_pm_deg]}] $figures
 check dead_cm [expr {![dict exists $figures cm_pm_deg]}] $figures
+
+# a bias cell stuck at zero current, or with no output common mode, gives no margin
+puts "tia_loop_measure: bias without current"
+lassign [tia nobias {ibias=0}] figures errors
+check nobias_dm [expr {![dict exists $figures dm_pm_deg]}] $figures
+check nobias_cm [expr {![dict exists $figures cm_pm_deg]}] $figures
+puts "tia_loop_measure: bias without common mode"
+lassign [tia novocm {vocm_level=0}] figures errors
+check novocm_dm [expr {![dict exists $figures dm_pm_deg]}] $figures
+check novocm_cm [expr {![dict exists $figures cm_pm_deg]}] $figures
 
 exit [summary tia_loop_measure]

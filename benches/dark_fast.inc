@@ -1,0 +1,15 @@
+* dark channel, fast range
+.param fc=200k fclk=4meg speed=1
+* keep the photocurrent dark for the whole run
+.param t1=1 t2=2 t3=3 tavg=1
+.include ../cells/gophase.spice
+.include ../cells/bq.spice
+.include channel.inc
+.control
+set num_threads=1
+save v(outp) v(outn)
+set tfrom = 35u
+set tstop = 40u
+tran 20n $tstop
+.include dark_measure.inc
+.endc

@@ -1,0 +1,3 @@
+* gophase dark output without mismatch, fast range
+.include dark_fast.inc
+.end

@@ -1,0 +1,3 @@
+* gophase dark output without mismatch, slow range
+.include dark_slow.inc
+.end

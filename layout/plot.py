@@ -1,0 +1,42 @@
+# bq_ota layout plot
+import sys
+import klayout.db as db
+import klayout.lay as lay
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/bq_ota.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/bq_ota_layout.png"
+window = [float(v) for v in sys.argv[3:7]] if len(sys.argv) > 6 else None
+
+# Show the drawing layers in fixed colours
+layers = {
+    (64, 20): ("nwell", 0x80c080),
+    (65, 20): ("diff", 0x40a040),
+    (65, 44): ("tap", 0x206020),
+    (66, 20): ("poly", 0xd04040),
+    (67, 20): ("li", 0x8080ff),
+    (68, 20): ("met1", 0x4040c0),
+    (69, 20): ("met2", 0xc0a000),
+    (70, 20): ("met3", 0xb040b0),
+    (71, 20): ("met4", 0x20a0a0),
+    (89, 44): ("capm", 0xff8000),
+}
+
+print(f"plot: reading {gds}")
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.max_hier()
+for (layer, datatype), (name, colour) in layers.items():
+    props = lay.LayerPropertiesNode()
+    props.source = f"{layer}/{datatype}@1"
+    props.name = name
+    props.fill_color = colour
+    props.frame_color = colour
+    props.dither_pattern = 5 if name in ("nwell", "met3", "met4", "capm") else 2
+    view.insert_layer(view.end_layers(), props)
+view.set_config("background-color", "#ffffff")
+if window:
+    view.zoom_box(db.DBox(*window))
+else:
+    view.zoom_fit()
+view.save_image(png, 1400, 760)
+print(f"plot: wrote {png}")

@@ -14,6 +14,42 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   is 0.61 V at tt and 0.66 V at ss_cold, well above the plan's hand estimate. Both devices are now
   W 30 L 0.5, which gives 0.97 V at tt and 1.04 V at ss_cold.
 
+## TIA
+
+- At ss_hot in the fast range, with the 10 uA peak, outp sat at 1.20 V and left 0.42 V for the PMOS
+  folding source and cascode. They need about 0.23 V and 0.16 V to saturate there, and the cascode
+  bias held the folding sources 86 mV into saturation, so the outp cascode XMPCP had 0.10 V across
+  it and a margin of -103 mV. The cascodes and their replicas (XMPCB, XMPBC, XMA4C) are now twice
+  as wide, the fixed folding sources have twice the W/L per unit and the controlled ones 1.5 times
+  the width, which takes about 70 mV off the two V_DSAT together. XMPCA is three times as wide and
+  holds the folding sources 25 to 100 mV into saturation. The TIA devices now keep at least 25 mV
+  (XMCp at ss_cold in the slow range), and the least margin of the row is 12.8 mV, in the mixer
+  tail at ss_hot in the slow range.
+- Widening the cascodes together with their replica XMPCB left the margin at -102 mV. The folding
+  source V_SD is the drop across XMPCA plus V_SG of XMPCB less V_SG of the cascode, and the wider
+  replica raised the folding source V_SD by 31 mV. XMPCA had to be resized as well.
+- A wider XMPCA raised vbpc, which also gates XMPN, so vbn fell and the NMOS sinks dropped out of
+  saturation (-3.5 mV at ss_hot). XMPN is kept at half the width of XMPCA.
+- Controlled folding sources at L 0.35, tried for a lower V_DSAT at the same gate area, had a V_SG
+  of only 0.22 V at ff_hot, below their own V_SD. Their cascoded replica XMA4 cannot reach that
+  V_SD, so the mirror ratio grew and the output common mode rose 40 to 80 mV above VOCM_TIA at
+  ff_hot. With six fixed units it passed 100 mV, and the opened-loop bench failed its
+  operating-point check. They are L 0.5. Note that XMA4C still runs in triode at ff_hot, which
+  leaves the output common mode 45 to 62 mV above VOCM_TIA there with no photocurrent.
+- XMA4 as a plain diode, without XMA4C, sat at a V_SD of 0.66 V at ss_cold against 0.17 V on the
+  controlled sources. The mirror ratio fell from 4 to about 2, and the output common mode sat
+  154 mV below VOCM_TIA, so the cascode stays.
+- The common-mode loop margin was 50.8 deg at ff_hot in the fast range, and 50.4 deg once the loop
+  benches took their bias from the bias cell, which gives 14.4 uA there instead of 10 uA. The pole
+  at `cmctl` sat near 70 MHz against a 53 MHz crossover. The common-mode pair XMA1 and XMA2 is now
+  L 2, which brings the crossover down to 32 MHz and the margin up to 60.8 deg (58.0 deg in the
+  slow range).
+- The longer common-mode pair cut the common-mode loop gain, and at the 10 uA peak in the slow
+  range the output common mode fell 37 mV below VOCM_TIA at ss_hot, which left the mixer tail
+  1.9 mV of margin. Five fixed folding units balanced the common-mode amplifier with no
+  photocurrent, so the controlled sources had to carry all of it. Six units balance it at 5 uA in
+  the slow range.
+
 ## Mixer
 
 - The first R_s of 61 kohm gave a loaded G_mix of -1.5 dB. The lvt pair's gm at 10 uA was lower
