@@ -6,7 +6,7 @@ CONFIGS := signoff/gophase.toml signoff/bq_ota.toml
 SIM := signoff sim $(CONFIG)
 JOBS ?= $(shell nproc)
 
-.PHONY: all channel test measure-tests signoff pending clean layout layout-plot extract offset-100
+.PHONY: all channel test measure-tests signoff pending clean layout layout-plot extract offset-100 crossings
 
 # Run the whole channel at tt in both ranges and print the conversion gains.
 all: channel
@@ -59,6 +59,14 @@ layout:
 # Plot the drawn bq_ota into doc/.
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/bq_ota.gds doc/bq_ota_layout.png
+
+# Run each block's shortest bench at the crossings of the specification's ranges (outside CI).
+crossings: extract
+	@mkdir -p build; set -o pipefail; status=0; \
+	signoff run crossings/crossings.toml -j $(JOBS) --out build/crossings | tee build/crossings.log || status=$$?; \
+	echo "---- figures at each crossing ----"; \
+	tclsh crossings/table.tcl build/crossings/spec/values.csv || status=1; \
+	exit $$status
 
 pending:
 	@echo "---- signoff/pending ----"

@@ -4,6 +4,9 @@
 .include ../cells/gophase.spice
 .include ../cells/bq.spice
 .include channel.inc
+* KLU solves this whole clocked channel about a fifth faster than the default solver. It is kept
+* out of the biquad-alone benches, where it ran ten times slower and moved the settling figure.
+.options klu
 .control
 set num_threads=1
 save v(outp) v(outn) i(vdd) v(nt1) v(nt2) v(nt3) v(ntav) v(nfc)

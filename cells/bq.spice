@@ -189,6 +189,15 @@ Cw9 ctp vss 5f
 Cw10 ctn vss 5f
 Cw13 v1p vss 10f
 Cw14 v1n vss 10f
+* phase lines, about 600 um each across the capacitor array and both OTAs
+Cw15 p1 vss 60f
+Cw16 p1b vss 60f
+Cw17 p2 vss 60f
+Cw18 p2b vss 60f
+Cw19 p1a vss 60f
+Cw20 p1ab vss 60f
+Cw21 p2a vss 60f
+Cw22 p2ab vss 60f
 .ends bq
 
 * switch for the top plates and the mixer side

@@ -30,12 +30,20 @@ Xl22 l2 p2 vdd vss clkgen_drv
 Xl23 p2 p2b vdd vss clkgen_drv
 
 * wire loads
-Cw1 n1 vss 2f
-Cw2 n2 vss 2f
-Cw3 d12 vss 2f
-Cw4 d22 vss 2f
-Cw5 l1 vss 2f
-Cw6 l2 vss 2f
+* Every node carries its wire. With bare 2 fF nodes the ff_cold edges rang from point to point
+* under trapezoidal integration, and the runs took three times as long as at tt.
+Cw1 n1 vss 5f
+Cw2 n2 vss 5f
+Cw3 d12 vss 5f
+Cw4 d22 vss 5f
+Cw5 l1 vss 5f
+Cw6 l2 vss 5f
+Cw7 ck vss 5f
+Cw8 ckb vss 5f
+Cw9 d11 vss 5f
+Cw10 d21 vss 5f
+Cw11 p1ab vss 5f
+Cw12 p2ab vss 5f
 .ends clkgen
 
 * squaring inverter, minimum length for sharp edges
@@ -50,18 +58,19 @@ XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.
 XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XMpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3 ; stacked pair, double width
 XMpb y b m vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+Cwm m vss 2f
 .ends clkgen_nor
 
-* non-overlap delay stage, about 2.4 ns
+* non-overlap delay stage
 .subckt clkgen_slow a y vdd vss
-XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long L slows the edge
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long L slows the edge
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.4 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 .ends clkgen_slow
 
-* advance delay stage, about 1.7 ns
+* advance delay stage
 .subckt clkgen_adv a y vdd vss
-XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long L slows the edge
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.6 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long L slows the edge
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 .ends clkgen_adv
 
 * phase driver, sized for the switch gates of one biquad

@@ -84,3 +84,137 @@ Checked without a fault: the gain chain value, the TIA input common mode, the bi
 modes, the common-mode charge of the shorted-plate transfer, transmission gates at their node
 voltages, aliasing at 20 fc, the sum-frequency rejection, the capacitor ratios, a stopped
 ``clk`` or ``ref``, and switch leakage at 125 C in the slow range.
+
+Layout, model and CI review
+===========================
+
+The layout, model and CI plan was reviewed against the first cut as built, by reading its cells,
+benches and the kit's model files and by hand calculation. L8 was also checked by simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - ``bq_settle`` read 0.065% at ss_hot against 0.1%, so a 5% longer time constant after
+       extraction would have left it at 0.094%.
+     - Can break a locked row after extraction
+     - The biquad OTA bias is 12.5 uA (from 10), which brings the schematic to 0.022% at worst
+       (ss_cold) with 0.8 mA of supply current in the fast range.
+     - ``bq_settle_fast`` at every corner on the schematic (``signoff sim``) and on the extracted
+       OTA (CI)
+   * - L2
+     - Magic writes each finger as a device, so each ``bq_ota`` grows from 58 to 166 MOSFETs and the
+       benches that hold the biquad ran 2.3 to 2.8 times longer at tt, which would have taken CI
+       far past 200 CPU-minutes.
+     - Breaks CI on a 2-core machine
+     - ``layout/merge_fingers.tcl`` folds the extracted fingers back into nf devices, drops the
+       shorted dummies and keeps every extracted capacitor. The models configuration reads that
+       netlist (``extracted``), and ``bq_ota.toml`` keeps Magic's own.
+     - ``tests/layout/merge_fingers_test.tcl``, and the CPU total that ``.ci/run`` prints
+   * - L3
+     - A model built from small-signal parameters spends half its 0.5 dB at 5 uA.
+     - Can break a locked row (model_gain)
+     - The model takes the TIA and mixer transfer at the operating amplitude.
+     - ``model_gain_fast`` and ``model_gain_slow``, which stay in ``signoff/pending`` until the
+       model is built
+   * - L4
+     - The loop benches probe ``x1.cmfb`` and ``x1.cmfb_ref``, which an extraction keeps only where
+       the layout labels them.
+     - Breaks the OTA rows after extraction
+     - The layout labels ``cmfb`` and ``cmfb_ref`` in the top cell beside every port.
+     - ``ota_fast`` and ``ota_slow`` on the extracted OTA (CI)
+   * - L5
+     - Unequal wiring between the two halves of ``bq_ota`` turns switch charge into a systematic
+       offset that adds to every sample.
+     - Degrades margin of a locked row
+     - The halves are mirrored about one vertical axis. The load rows are common centroid, which
+       leaves loadp and loadn 2.4 fF apart in the extraction.
+     - ``dark_nominal_fast`` and ``dark_nominal_slow`` at tt without mismatch on the extracted
+       OTA, at most 1 mV
+   * - L6
+     - One n-well for the tail and the input pair would short ``tail`` to vdd.
+     - Breaks function
+     - The pair and its dummies sit in their own n-well tied to ``tail``, 2.1 um from the vdd
+       wells.
+     - LVS of ``bq_ota`` in ``signoff/bq_ota.toml``
+   * - L7
+     - The first OTA was 2.1 to 2.4 mV, 6.4 to 7.1 mV after 1 + K, so the expected 3 sigma was 20
+       to 22 mV and a 10-sample draw could exceed 25 mV.
+     - Can break a locked row (offset)
+     - The input pair is 240 um2 a side, the loads are W 8 L 2 a finger and the sinks L 6, which
+       lowers the estimate for the first OTA to 1.4 mV.
+     - ``make offset-100`` (100 samples at ss_cold in both ranges, recorded in the README), and
+       ``offset_fast`` and ``offset_slow``
+   * - L8
+     - The CMFB bank loads each output like 1/(2 C_bank fclk), which took the OTA gain to 58.1 dB
+       at ss_hot in the fast range.
+     - Breaks a locked row once measured as operated
+     - The loop benches add that resistance on each output. The bank is 35 fF, the output
+       devices are longer and the bias is 12.5 uA, which gives 61.2 dB at ss_hot.
+     - ``ota_gain_fast``, ``ota_gain_slow``, ``ota_pm_fast`` and ``ota_pm_slow``, and
+       ``tests/measure/ota_loop_measure.tcl``, whose expected gain includes the bank
+
+Repairs after the first cut
+===========================
+
+The first cut as a whole (cells, benches, a tt waveform of ``channel_fast`` and a CI run in a
+fresh clone) was then reviewed, which gave these repairs before the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - ss_hot, fast range, 10 uA peak. The TIA outp PMOS cascode (XMPCP) was 103 mV short of
+       saturation, with VOCM_TIA at 0.90 V on a 1.62 V supply.
+     - Breaks a project row
+     - The TIA cascodes and folding sources are twice as wide for a lower V_DSAT, and the triode
+       device that places the folding sources' drains is wider, so they sit 25 to 100 mV into
+       saturation instead of starving the cascode.
+     - ``headroom_margin`` at every corner in both ranges (at least 12.8 mV), with the
+       conversion-gain rows
+   * - C2
+     - The OTA loop benches froze the clocks and left out the CMFB bank's switched load.
+     - Breaks a locked row once measured as operated
+     - See L8.
+     - ``ota_fast`` and ``ota_slow``
+   * - C3
+     - The offset rows read 17.7 and 19.7 mV from 10 samples, against a predicted 3 sigma of 20 to
+       22 mV and a 24% scatter of a 10-sample estimate.
+     - Can break a locked row
+     - See L7. The mixer loads were left as they were, because the first OTA dominated.
+     - ``make offset-100``: 3 sigma of 10.4 mV (fast) and 11.9 mV (slow) at ss_cold on the
+       schematic, recorded in the README
+   * - C4
+     - The TIA loop benches held VOCM at 0.9 V with an ideal bias current, and the common-mode
+       margin was 50.8 deg at ff_hot in the fast range.
+     - Degrades margin of a locked row
+     - The TIA loop benches take the bias current and VOCM_TIA from the bias cell. The
+       common-mode amplifier pair is L 2 for less gm, which moves the crossover from 53 to 32 MHz
+       at ff_hot.
+     - ``tia_cm_pm_fast`` and ``tia_cm_pm_slow`` (at least 58.0 deg over the corners)
+   * - C5
+     - Settling read 0.065% at ss_hot before any wiring was drawn.
+     - Can break a locked row after extraction
+     - See L1.
+     - ``bq_settle_fast`` on the schematic and on the extracted OTA
+   * - C6
+     - CI took 190 CPU-minutes, and every transient bench ran two to four times longer at
+       ff_cold than at tt.
+     - Breaks CI on a 2-core machine
+     - The ff_cold excess came from the clock generator, whose sharp edges rang under
+       trapezoidal integration. Its nodes and the biquad's phase lines now carry their wire
+       loads. The channel and dark benches use the KLU solver, the extracted OTA runs with its
+       fingers merged, and ``bq_settle`` caps its step at 4 ns.
+     - The CPU total that ``.ci/run`` prints, recorded in the README

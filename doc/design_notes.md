@@ -60,6 +60,15 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
 - The first non-overlap was 2.5 ns at tt, below the 3 ns floor, and the advance was 1.0 ns at
   ff_cold, on its floor. The delay stages were lengthened to L 3 and L 1.6, which gives
   4.0 to 8.8 ns and 1.15 to 2.7 ns over the corners.
+- The transients at ff_cold took two to four times the CPU of tt (bq_settle 100 s against 46 s,
+  a dark sample 222 s against 64 s). With ideal phases the excess vanished, and the saved
+  waveforms showed the clock generator's nodes and phase lines ringing from point to point under
+  trapezoidal integration on the sharp ff_cold edges, with a NOR stack node parked at -0.65 V.
+  The generator's nodes now carry 5 fF wire loads and the biquad's phase lines 60 fF, which is
+  about their length across the array and both OTAs. A dark sample at ff_cold then took 132 s.
+  The heavier loads stretched the non-overlap to 12.2 ns at ss_hot and the advance to 3.35 ns at
+  ss_cold, so the delay stages were shortened to L 2.4 and L 1.35 (3.7 to 9.0 ns and 1.2 to
+  2.8 ns over the corners).
 
 ## Biquad
 
@@ -102,9 +111,10 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   to 0.09%, so the bank stays at 35 fF (0.022%).
 - The first cut of the offset repair made the loads W 4 L 4 a finger for a higher overdrive.
   Their V_SD,sat of 0.37 V at tt left them in triode under the cascode bias set for 0.3 V, and the
-  gain fell to 55.6 dB at ss_hot. The loads are W 8 L 2 a finger (V_SD,sat 0.21 V), and the input
-  pair is doubled to 240 um2 a side, which brings the first OTA's sigma(V_os) from about 2.3 mV to
-  1.4 mV by the kit's V_T mismatch.
+  gain fell to 55.6 dB at ss_hot. The loads are W 8 L 2 a finger (V_SD,sat 0.21 V), the sinks
+  L 6, and the input pair is doubled to 240 um2 a side. From the kit's V_T mismatch coefficients
+  that takes the first OTA's sigma(V_os) from about 2.3 mV to 1.4 mV. The 100-sample run at
+  ss_cold then gave a 3 sigma of 10.4 mV (fast) and 11.9 mV (slow) at the output.
 
 ## Simulation time
 
