@@ -167,6 +167,46 @@ proc assign_tracks {spans} {
     return $result
 }
 
+# Channel tracks for nets reaching the given x positions (net -> list), each spanning to its trunk
+proc channel_tracks {xs} {
+    set spans {}
+    set allowed {}
+    for {set t 0} {$t < 40} {incr t} { lappend allowed $t }
+    dict for {net list} $xs {
+        set x0 [tcl::mathfunc::min {*}$list]; set x1 [tcl::mathfunc::max {*}$list]
+        set tx [trunk_x $net]
+        if {$tx ne ""} { set x0 [expr {min($x0, $tx)}]; set x1 [expr {max($x1, $tx)}] }
+        lappend spans [list $net $x0 $x1 $allowed]
+    }
+    set tracks [assign_tracks $spans]
+    return [list $tracks [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]]
+}
+
+# Draw a metal2 bus over the given x positions at y, run on to its net's trunk; returns its left end
+proc trunk_bus {net xs y} {
+    set x0 [tcl::mathfunc::min {*}$xs]; set x1 [tcl::mathfunc::max {*}$xs]
+    set tx [trunk_x $net]
+    if {$tx ne ""} {
+        set x0 [expr {min($x0, $tx)}]; set x1 [expr {max($x1, $tx)}]
+        via2 $tx $y
+        land $net $y m2
+    }
+    hbus m2 $x0 $x1 $y
+    return $x0
+}
+
+# Draw the channel buses on metal2, with a net spot where asked
+proc channel_buses {xs tracks ch0 marked} {
+    global track_pitch
+    dict for {net list} $xs {
+        set yt [expr {$ch0 - [dict get $tracks $net] * $track_pitch}]
+        set x0 [trunk_bus $net $list $yt]
+        if {$marked} {
+            spot $net m2 $x0 $yt
+        }
+    }
+}
+
 # One row of segments centred on x = 0; each segment is {key gates cols pads}
 proc row {name top rail topnets botnets segs} {
     global size seg_gap track_pitch
@@ -271,19 +311,13 @@ proc row {name top rail topnets botnets segs} {
     set tracks [assign_tracks $spans]
     dict for {net cs} $netcols {
         set yt [expr {$yc + [dict get $tracks $net] * $track_pitch}]
-        set x0 1e9; set x1 -1e9
+        set cxs {}
         foreach c $cs {
             set cx [lindex $c 0]
             via1 $cx $yt
-            set x0 [expr {min($x0, $cx)}]; set x1 [expr {max($x1, $cx)}]
+            lappend cxs $cx
         }
-        set tx [trunk_x $net]
-        if {$tx ne ""} {
-            set x0 [expr {min($x0, $tx)}]; set x1 [expr {max($x1, $tx)}]
-            via2 $tx $yt
-            land $net $yt m2
-        }
-        hbus m2 $x0 $x1 $yt
+        trunk_bus $net $cxs $yt
     }
 
     # Gate buses above and below
@@ -321,15 +355,7 @@ proc row {name top rail topnets botnets segs} {
         dict lappend gx $g $fx
     }
     dict for {net xs} $gx {
-        set yb [dict get $busy $net]
-        set x0 [tcl::mathfunc::min {*}$xs]; set x1 [tcl::mathfunc::max {*}$xs]
-        set tx [trunk_x $net]
-        if {$tx ne ""} {
-            set x0 [expr {min($x0, $tx)}]; set x1 [expr {max($x1, $tx)}]
-            via2 $tx $yb
-            land $net $yb m2
-        }
-        hbus m2 $x0 $x1 $yb
+        trunk_bus $net $xs [dict get $busy $net]
     }
 
     # Tap rails
@@ -431,17 +457,7 @@ proc switches {ytop tgates} {
         dict lappend xs $a [expr {$xc - $dp}] [expr {$xc - $dn}]
         dict lappend xs $b [expr {$xc + $dp}] [expr {$xc + $dn}]
     }
-    set spans {}
-    set allowed {}
-    for {set t 0} {$t < 40} {incr t} { lappend allowed $t }
-    dict for {net list} $xs {
-        set x0 [tcl::mathfunc::min {*}$list]; set x1 [tcl::mathfunc::max {*}$list]
-        set tx [trunk_x $net]
-        if {$tx ne ""} { set x0 [expr {min($x0, $tx)}]; set x1 [expr {max($x1, $tx)}] }
-        lappend spans [list $net $x0 $x1 $allowed]
-    }
-    set tracks [assign_tracks $spans]
-    set ntracks [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
+    lassign [channel_tracks $xs] tracks ntracks
 
     # Vertical plan
     set rtop [expr {$ytop - 0.2}]
@@ -479,18 +495,7 @@ proc switches {ytop tgates} {
             via1 [expr {$xc + $sign * $dn}] $yt
         }
     }
-    dict for {net list} $xs {
-        set yt [expr {$ch0 - [dict get $tracks $net] * $track_pitch}]
-        set x0 [tcl::mathfunc::min {*}$list]; set x1 [tcl::mathfunc::max {*}$list]
-        set tx [trunk_x $net]
-        if {$tx ne ""} {
-            set x0 [expr {min($x0, $tx)}]; set x1 [expr {max($x1, $tx)}]
-            via2 $tx $yt
-            land $net $yt m2
-        }
-        hbus m2 $x0 $x1 $yt
-        spot $net m2 $x0 $yt
-    }
+    channel_buses $xs $tracks $ch0 1
     dict for {net list} $gbus {
         set yb [dict get [list p1b $pbus1 p2b $pbus2 p1 $nbus1 p2 $nbus2] $net]
         set x0 [tcl::mathfunc::min {*}$list]; set x1 [tcl::mathfunc::max {*}$list]
@@ -559,17 +564,7 @@ proc capacitors {ytop units} {
         dict lappend xs $top [expr {$c + $side * 0.73}]
         dict lappend xs $bot [expr {$c - $side * ($w / 2.0 + 0.67)}]
     }
-    set spans {}
-    set allowed {}
-    for {set t 0} {$t < 40} {incr t} { lappend allowed $t }
-    dict for {net list} $xs {
-        set x0 [tcl::mathfunc::min {*}$list]; set x1 [tcl::mathfunc::max {*}$list]
-        set tx [trunk_x $net]
-        if {$tx ne ""} { set x0 [expr {min($x0, $tx)}]; set x1 [expr {max($x1, $tx)}] }
-        lappend spans [list $net $x0 $x1 $allowed]
-    }
-    set tracks [assign_tracks $spans]
-    set ntracks [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]
+    lassign [channel_tracks $xs] tracks ntracks
     set ch0 [expr {$ytop - 0.5}]
     set wmax 0
     foreach p $places { set wmax [expr {max($wmax, [lindex $p 5])}] }
@@ -592,17 +587,7 @@ proc capacitors {ytop units} {
         via3 $xb $yb
         via2 $xb $yb
     }
-    dict for {net list} $xs {
-        set yt [expr {$ch0 - [dict get $tracks $net] * $track_pitch}]
-        set x0 [tcl::mathfunc::min {*}$list]; set x1 [tcl::mathfunc::max {*}$list]
-        set tx [trunk_x $net]
-        if {$tx ne ""} {
-            set x0 [expr {min($x0, $tx)}]; set x1 [expr {max($x1, $tx)}]
-            via2 $tx $yt
-            land $net $yt m2
-        }
-        hbus m2 $x0 $x1 $yt
-    }
+    channel_buses $xs $tracks $ch0 0
     return [dict create ybot [expr {$yc - $wmax / 2.0 - 0.3}]]
 }
 
