@@ -132,6 +132,17 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   40 us and averages its last carrier period. The slow one stops at 280 us, which leaves the
   biquad's eight times slower settling its 240 us.
 
+- With the drawn OTA, Magic's 166 separate fingers made the benches that hold the biquad 2.3 to
+  2.8 times slower at tt (a dark sample 128 s against 51 s), which would have taken CI far past
+  its budget. The benches now read the extraction with its fingers merged back into nf devices
+  (59 s a sample), with every extracted capacitor kept.
+- bq_settle pinned about 70% of its points to 1 ns, because a `tran` with no fourth argument takes
+  the print step as its largest step. The step is capped at 4 ns, which halved the run at tt and
+  left the figure within its resolution of about 0.005 percentage points.
+- KLU was about a fifth faster than the default solver on the channel and dark benches with the
+  same figures, but ran bq_settle ten times slower and read 0.034% there against 0.007%. Only the
+  channel and dark benches select it.
+
 ## Measurements
 
 - The settling measurement took the final value at the next rise of the advanced phase 1, where
