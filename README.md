@@ -167,7 +167,9 @@ has no logic, so it has no logic fault, no Icarus reset test and no OpenROAD flo
 
 A whole `bash .ci/run` in a fresh clone of commit 1b2b1f0, with an empty HOME, took 25 min 47 s
 on 8 cores and printed a total of 169 min 27 s of CPU time, against a budget of 200 CPU-minutes.
-On a 2-core machine you should expect about 85 minutes. The 100 dark samples are about two
+A second run on commit 6926373, which changed only the layout script's structure (the same GDS)
+and the documents, took 21 min 48 s and 142 min 3 s of CPU time with the machine otherwise idle,
+and gave the same verdicts. On a 2-core machine you should expect about 85 minutes. The 100 dark samples are about two
 thirds of it.
 
 The CPU time of the longer benches on one thread, from `signoff sim` on the final netlists with
