@@ -6,7 +6,7 @@ CONFIGS := signoff/gophase.toml signoff/bq_ota.toml
 SIM := signoff sim $(CONFIG)
 JOBS ?= $(shell nproc)
 
-.PHONY: all channel test measure-tests signoff pending clean layout layout-plot extract offset-100 crossings
+.PHONY: all channel test measure-tests signoff pending clean layout layout-plot extract offset-100 crossings waveform plots gnuplot-tool sweep area
 
 # Run the whole channel at tt in both ranges and print the conversion gains.
 all: channel
@@ -30,7 +30,14 @@ measure-tests:
 	tclsh tests/measure/mixer_measure.tcl
 	tclsh tests/measure/bq_response_measure.tcl
 	tclsh tests/measure/headroom_measure.tcl
+	tclsh tests/measure/recovery_measure.tcl
 	tclsh tests/layout/merge_fingers_test.tcl
+	tclsh tests/plots/conv_gain_data_test.tcl
+	tclsh tests/model/extract_test.tcl
+	tclsh tests/model/model_test.tcl
+	tclsh tests/model/step_measure_test.tcl
+	tclsh tests/doc/area_test.tcl
+	tclsh tests/crossings/table_test.tcl
 
 # Run every configuration, print the open items whatever the verdict, then fail if any run failed.
 signoff:
@@ -47,9 +54,11 @@ extract: layout
 	signoff extract signoff/bq_ota.toml bq_ota
 	tclsh layout/merge_fingers.tcl build/extracted/bq_ota.spice build/merged/bq_ota.spice
 
-# Run the dark channel with 100 mismatch samples at ss_cold in both ranges (outside CI).
+# Run the dark channel with 100 mismatch samples at tt and at ss_cold, the worst corner of the
+# 10-sample rows, in both ranges (outside CI).
 offset-100: extract
-	$(SIM) channel_dark_fast channel_dark_slow --corner ss_cold --samples 100 -j $(JOBS) --out build/offset100
+	$(SIM) channel_dark_fast channel_dark_slow --corner tt --samples 100 -j $(JOBS) --out build/offset100/tt
+	$(SIM) channel_dark_fast channel_dark_slow --corner ss_cold --samples 100 -j $(JOBS) --out build/offset100/ss_cold
 
 # Draw bq_ota with the kit's device generators and write its GDS.
 layout:
@@ -67,6 +76,51 @@ crossings: extract
 	echo "---- figures at each crossing ----"; \
 	tclsh crossings/table.tcl build/crossings/spec/values.csv || status=1; \
 	exit $$status
+
+# Run the channel over the dark-to-5 uA step at tt in both ranges and keep its output (outside CI).
+WAVEFORM ?= build/waveform
+waveform: extract
+	rm -rf $(WAVEFORM)/spec $(WAVEFORM)/fast.dat $(WAVEFORM)/slow.dat
+	signoff sim signoff/datasheet.toml output_fast output_slow --corner tt -j 2 --out $(WAVEFORM)
+	cp $(WAVEFORM)/spec/output_fast/tt/output.dat $(WAVEFORM)/fast.dat
+	cp $(WAVEFORM)/spec/output_slow/tt/output.dat $(WAVEFORM)/slow.dat
+
+# Estimate the channel's area from its device areas and the drawn bq_ota of the last whole run.
+area:
+	tclsh doc/area.tcl build/signoff/bq_ota/report.json cells/*.spice
+
+# Sweep the tone's offset from the reference on the model at tt in both ranges, print the
+# response and plot it (outside CI).
+sweep: extract
+	rm -rf build/sweep
+	signoff sim signoff/datasheet.toml sweep --corner tt -j 1 --out build/sweep/run
+	cp build/sweep/run/spec/sweep/tt/fast.dat build/sweep/run/spec/sweep/tt/slow.dat build/sweep/
+	@for range in fast slow; do echo "---- $$range range ----"; cat build/sweep/$$range.dat; done
+	$(MAKE) $(PLOTS)/carrier_offset.png
+
+# Draw the datasheet plots into doc/ from a whole signoff run, make waveform and the carrier sweep.
+# A missing input stops make with "No rule to make target", so no plot is drawn without its data.
+VALUES ?= build/signoff/gophase/spec/values.csv
+SWEEP ?= build/sweep
+PLOTS ?= doc
+PLOTDATA ?= build/plots
+plots: $(PLOTS)/conv_gain_corners.png $(PLOTS)/output_5ua.png $(PLOTS)/carrier_offset.png
+
+gnuplot-tool:
+	@command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+
+$(PLOTS)/conv_gain_corners.png: $(VALUES) doc/conv_gain_data.tcl doc/conv_gain_corners.gp | gnuplot-tool
+	@mkdir -p $(PLOTDATA) $(PLOTS)
+	tclsh doc/conv_gain_data.tcl $(VALUES) $(PLOTDATA)/conv_gain.dat
+	gnuplot -e "data = '$(PLOTDATA)/conv_gain.dat'; output = '$@'" doc/conv_gain_corners.gp || { rm -f $@; exit 1; }
+
+$(PLOTS)/output_5ua.png: $(WAVEFORM)/fast.dat $(WAVEFORM)/slow.dat doc/output_5ua.gp | gnuplot-tool
+	@mkdir -p $(PLOTS)
+	gnuplot -e "fast = '$(WAVEFORM)/fast.dat'; slow = '$(WAVEFORM)/slow.dat'; output = '$@'" doc/output_5ua.gp || { rm -f $@; exit 1; }
+
+$(PLOTS)/carrier_offset.png: $(SWEEP)/fast.dat $(SWEEP)/slow.dat doc/carrier_offset.gp | gnuplot-tool
+	@mkdir -p $(PLOTS)
+	gnuplot -e "fast = '$(SWEEP)/fast.dat'; slow = '$(SWEEP)/slow.dat'; output = '$@'" doc/carrier_offset.gp || { rm -f $@; exit 1; }
 
 pending:
 	@echo "---- signoff/pending ----"

@@ -23,6 +23,12 @@ let s2 = (vo - vlarge)*sin(4*pi*fcv*time)
 meas tran ac2 avg c2 from=$&w2 to=$&t3
 meas tran as2 avg s2 from=$&w2 to=$&t3
 
+* project the large segment on the carrier itself, the ripple that the held output carries
+let c1 = (vo - vlarge)*cos(2*pi*fcv*time)
+let s1 = (vo - vlarge)*sin(2*pi*fcv*time)
+meas tran ac1 avg c1 from=$&w2 to=$&t3
+meas tran as1 avg s1 from=$&w2 to=$&t3
+
 * supply current over the measured segments
 let idd = -i(vdd)
 meas tran iavg avg idd from=$&w0 to=$&t3
@@ -34,6 +40,8 @@ let glarge = 20*log10((vlarge - vdark)/5e-6)
 let base = vlarge - vdark
 let sum2 = 2*sqrt(ac2^2 + as2^2)
 let srel = 20*log10(sum2/abs(base))
+let ripple = 2*sqrt(ac1^2 + as1^2)
+let rrel = 20*log10(ripple/abs(base))
 let imA = iavg*1000
 let vdk = vdark*1000
 
@@ -46,5 +54,6 @@ else
   echo "conv_gain_db = $&gsmall"
   echo "conv_gain_db = $&glarge"
   echo "sum_rel_db = $&srel"
+  echo "ripple_rel_db = $&rrel"
   echo "idd_ma = $&imA"
 end

@@ -5,20 +5,8 @@
 Xota1 vdd vss x1p x1n v1p v1n ib1 vcm_out p1 p1b p2 p2b bq_ota
 Xota2 vdd vss x2p x2n outp outn ib2 vcm_out p1 p1b p2 p2b bq_ota
 
-* C_g input branch, 2 units a side
-* Sample the mixer output in phase 2 and short the bottom plates in phase 1, so that only
-* differential charge reaches the integrator and the mixer's common mode stays behind.
-Xsg1 inp gbp p2 p2b vdd vss bq_tg
-Xsg2 inn gbn p2 p2b vdd vss bq_tg
-Xsg3 gbp gbn p1 p1b vdd vss bq_tg
-Xsg4 gtp vcm_in p2a p2ab vdd vss bq_tg
-Xsg5 gtn vcm_in p2a p2ab vdd vss bq_tg
-Xsg6 gtp x1p p1a p1ab vdd vss bq_tg
-Xsg7 gtn x1n p1a p1ab vdd vss bq_tg
-XCgp1 gtp gbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCgp2 gtp gbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCgn1 gtn gbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCgn2 gtn gbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* C_g input branch, 2 units a side, its own subcircuit so that a bench can load the mixer with it
+Xgin inp inn x1p x1n vcm_in p1 p1b p2 p2b p1a p1ab p2a p2ab vdd vss bq_gin
 
 * C_a, first to second integrator, delayed and crossed, 1 unit a side
 Xsa1 v1p abp p2 p2b vdd vss bq_tgm
@@ -163,8 +151,6 @@ XCbp16 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCbn16 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * bottom-plate parasitics, 5% of each array
-Cbp1 gbp vss 10f
-Cbp2 gbn vss 10f
 Cbp3 abp vss 5f
 Cbp4 abn vss 5f
 Cbp5 cbp vss 5f
@@ -181,8 +167,6 @@ Cw1 x1p vss 20f
 Cw2 x1n vss 20f
 Cw3 x2p vss 10f
 Cw4 x2n vss 10f
-Cw5 gtp vss 5f
-Cw6 gtn vss 5f
 Cw7 atp vss 5f
 Cw8 atn vss 5f
 Cw9 ctp vss 5f
@@ -199,6 +183,29 @@ Cw20 p1ab vss 60f
 Cw21 p2a vss 60f
 Cw22 p2ab vss 60f
 .ends bq
+
+* C_g input branch of the biquad
+.subckt bq_gin inp inn x1p x1n vcm_in p1 p1b p2 p2b p1a p1ab p2a p2ab vdd vss
+* Sample the mixer output in phase 2 and short the bottom plates in phase 1, so that only
+* differential charge reaches the integrator and the mixer's common mode stays behind.
+Xsg1 inp gbp p2 p2b vdd vss bq_tg
+Xsg2 inn gbn p2 p2b vdd vss bq_tg
+Xsg3 gbp gbn p1 p1b vdd vss bq_tg
+Xsg4 gtp vcm_in p2a p2ab vdd vss bq_tg
+Xsg5 gtn vcm_in p2a p2ab vdd vss bq_tg
+Xsg6 gtp x1p p1a p1ab vdd vss bq_tg
+Xsg7 gtn x1n p1a p1ab vdd vss bq_tg
+XCgp1 gtp gbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCgp2 gtp gbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCgn1 gtn gbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCgn2 gtn gbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* bottom-plate parasitics, 5% of the array, and top-plate wire loads
+Cbp1 gbp vss 10f
+Cbp2 gbn vss 10f
+Cw5 gtp vss 5f
+Cw6 gtn vss 5f
+.ends bq_gin
 
 * switch for the top plates and the mixer side
 .subckt bq_tg a b g gb vdd vss

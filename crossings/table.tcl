@@ -1,5 +1,7 @@
 # Crossings table
 
+package require csv
+
 set path [lindex $argv 0]
 if {[catch {open $path} channel]} {
     puts stderr "crossings: can't read $path"
@@ -16,15 +18,18 @@ set rows {}
 set corners {}
 while {[gets $channel line] >= 0} {
     if {$line eq ""} continue
-    set fields [split $line ,]
+    if {![csv::iscomplete $line]} {
+        puts stderr "crossings: can't parse line: $line"
+        exit 1
+    }
+    set fields [csv::split $line]
     if {[llength $fields] != 5} {
         puts stderr "crossings: can't parse line: $line"
         exit 1
     }
     lassign $fields row where value unit
-    set corner [lindex [split $where] 0]
-    set sweep [lrange [split $where] 1 end]
-    if {[llength $sweep] > 0} { set row "$row [join $sweep]" }
+    regexp {^([^ ,]+),? *(.*)$} $where -> corner sweep
+    if {$sweep ne ""} { set row "$row $sweep" }
     if {$row ni $rows} { lappend rows $row; set units($row) $unit }
     if {$corner ni $corners} { lappend corners $corner }
     lappend figures($row,$corner) $value

@@ -120,9 +120,11 @@ benches and the kit's model files and by hand calculation. L8 was also checked b
    * - L3
      - A model built from small-signal parameters spends half its 0.5 dB at 5 uA.
      - Can break a locked row (model_gain)
-     - The model takes the TIA and mixer transfer at the operating amplitude.
-     - ``model_gain_fast`` and ``model_gain_slow``, which stay in ``signoff/pending`` until the
-       model is built
+     - The model takes the TIA and mixer transfers from a photocurrent sweep of 0 to 10 uA
+       through the TIA into the mixer, and the mixer's loaded gain from a 5 uA step with its
+       clocked C_g.
+     - ``model_gain_fast`` and ``model_gain_slow`` at every corner, the model's own 0.5 and 5 uA
+       gains printed by the ``model`` bench, and ``tests/model/extract_test.tcl``
    * - L4
      - The loop benches probe ``x1.cmfb`` and ``x1.cmfb_ref``, which an extraction keeps only where
        the layout labels them.

@@ -116,6 +116,24 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   that takes the first OTA's sigma(V_os) from about 2.3 mV to 1.4 mV. The 100-sample run at
   ss_cold then gave a 3 sigma of 10.4 mV (fast) and 11.9 mV (slow) at the output.
 
+## Model
+
+- The mixer's transfer from a DC sweep at ngspice's default tolerance had a kink near zero: the
+  gain read 1.053 at 25 mV and 1.059 at 50 mV on a curve that falls smoothly from 1.060. A sweep
+  step that already meets reltol = 1e-3 on its first iteration stops there. The front-end deck
+  (`model/frontend.cir`) tightens reltol to 1e-6 for its sweep and AC runs and returns to the
+  default for its transient.
+- The first model bench reused `benches/channel_measure.inc` for its transistor step, whose
+  0.5 uA segment it cuts to 20 ns, and the run stopped on a log10 of a negative number. The bench
+  has its own step measurement (`model/step_measure.inc`) with only the dark and 5 uA windows.
+- The 5 uA gain of the transistors is 0.2 dB below the 0.5 uA gain because the photocurrent's DC
+  part sets where the tone sits on the mixer's curve. At 5 uA the TIA's DC output is 0.245 V,
+  where the unloaded mixer's slope is 1.043 against 1.059 at zero (tt). The model applies the
+  odd polynomial fitted to the sweep to the whole waveform and reproduces the drop to 0.01 dB.
+- Loading the mixer by its clocked C_g needed the biquad's input branch alone. It is now the
+  subcircuit `bq_gin` inside `cells/bq.spice`, which the biquad instantiates and the model bench
+  drives from the mixer with the top plates on VCM_IN.
+
 ## Simulation time
 
 - The first whole-channel run at tt took 7 min 44 s of CPU for 200 us, against the plan's 3 min,
