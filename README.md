@@ -142,14 +142,30 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 `make test` is what CI runs, through `.ci/run`. To run one bench at one corner while you design,
 use `signoff sim signoff/gophase.toml BENCH --corner tt`.
 
-## Not built yet
+## Model and datasheet
 
-The real-number SystemVerilog model and its comparison with the transistors, the carrier-offset
-sweep, the planted fault that moves a model figure, and the datasheet are not built yet, and each
-stands in `signoff/pending`. The two planted faults that exist are a start-up injector left on a
-stray net (`tests/faults/startup_injector_open.patch`, caught by `bias_startup`) and an input-pair
-finger wired to the other input (`tests/faults/pair_finger_swapped.patch`, caught by LVS). gophase
-has no logic, so it has no logic fault, no Icarus reset test and no OpenROAD flow.
+`doc/datasheet.md` is the user guide with the results of both ranges, typical and worst, and the
+area. The real-number SystemVerilog model (`model/`, one module a block, run in Icarus Verilog 13)
+takes its parameters at each corner from block runs in the `model` bench: the TIA and mixer
+transfers from a 0 to 10 uA photocurrent sweep, the mixer's loaded gain and pole from a 5 uA step
+into its clocked C_g branch (`bq_gin`), each OTA's gain from the loop bench with its CMFB bank
+load, and the biquad capacitors from `cells/bq.spice` with the MIM values at the corner. In the CI
+run of commit 256bb1b it matched the transistors' 5 uA gain within 0.016 dB at every corner in
+both ranges. `make sweep` runs the carrier-offset sweep on the model.
+
+The planted faults are a start-up injector left on a stray net
+(`tests/faults/startup_injector_open.patch`, caught by `bias_startup`), mixer loads typed 124 um
+long in place of 214 um (`tests/faults/mixer_load_length.patch`, caught by the model's own gain
+row `model_conv_gain_fast_tt`), and an input-pair finger wired to the other input
+(`tests/faults/pair_finger_swapped.patch`, caught by LVS). gophase has no logic, so it has no
+logic fault, no Icarus reset test and no OpenROAD flow.
+
+| command | what it does (outside CI) |
+|---|---|
+| `make sweep` | carrier-offset and amplitude sweep on the model at tt, with its plot |
+| `make waveform` | the 5 uA output waveform at tt in both ranges |
+| `make plots` | the datasheet plots (installs gnuplot-nox when it is missing) |
+| `make area` | the area estimate from device areas and the drawn `bq_ota` |
 
 ## Files
 
@@ -164,6 +180,11 @@ has no logic, so it has no logic fault, no Icarus reset test and no OpenROAD flo
 | doc | design review, design notes, the layout plot |
 
 ## Run time
+
+The CI run of commit 256bb1b, with the model bench, the recovery benches and three faults, passed
+(gophase SIGNOFF PASS, 37 of 37 spec items, faults 2 of 2; bq_ota SIGNOFF PASS) and printed
+"ci: total CPU time 165 min 6 s (limit 200 CPU-minutes)". The earlier runs below are kept for
+their bench costs.
 
 A whole `bash .ci/run` in a fresh clone of commit 1b2b1f0, with an empty HOME, took 25 min 47 s
 on 8 cores and printed a total of 169 min 27 s of CPU time, against a budget of 200 CPU-minutes.
