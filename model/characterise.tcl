@@ -6,6 +6,21 @@ set ranges {
     slow {speed 0 fclk 500k fc 25k ibias 3.125u period 2u t1 200u t3 480u tavg 40u}
 }
 
+# take the run folder, header and netlist that signoff gives a command bench
+proc signoff_environment {label} {
+    global env dir header netlist root
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+        if {![info exists env($name)]} {
+            puts "$label error: $name is not set; run this bench through signoff"
+            exit 1
+        }
+    }
+    set root [pwd]
+    set dir $env(SIGNOFF_DIR)
+    set header $env(SIGNOFF_HEADER)
+    set netlist $env(SIGNOFF_NETLIST)
+}
+
 # write a deck that includes the corner's header and netlist
 proc deck {path title body} {
     global header netlist root

@@ -6,16 +6,7 @@ source [file join $here extract.tcl]
 source [file join $here model_run.tcl]
 source [file join $here characterise.tcl]
 
-set root [pwd]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists env($name)]} {
-        puts "model error: $name is not set; run this bench through signoff"
-        exit 1
-    }
-}
-set dir $env(SIGNOFF_DIR)
-set header $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
+signoff_environment model
 
 if {[catch {
     lassign [characterise] parameters loads lags

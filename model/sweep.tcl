@@ -6,16 +6,7 @@ source [file join $here extract.tcl]
 source [file join $here model_run.tcl]
 source [file join $here characterise.tcl]
 
-set root [pwd]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
-    if {![info exists env($name)]} {
-        puts "sweep error: $name is not set; run this bench through signoff"
-        exit 1
-    }
-}
-set dir $env(SIGNOFF_DIR)
-set header $env(SIGNOFF_HEADER)
-set netlist $env(SIGNOFF_NETLIST)
+signoff_environment sweep
 
 # offsets over the biquad corner, both signs, and the tone amplitude in uA
 set ratios {0.05 0.1 0.2 0.3 0.5 0.7 1 1.5 2 3 5 7 10}
