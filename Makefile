@@ -2,18 +2,26 @@
 SHELL := /bin/bash
 
 CONFIG := signoff/gophase.toml
-CONFIGS := signoff/gophase.toml signoff/bq_ota.toml
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 SIM := signoff sim $(CONFIG)
 JOBS ?= $(shell nproc)
 
-.PHONY: all channel test measure-tests signoff pending clean layout layout-plot extract offset-100 crossings waveform plots gnuplot-tool sweep area
+.PHONY: all channel test measure-tests signoff pending clean layout layout-plot extract offset-100 layout-symmetry crossings waveform plots gnuplot-tool sweep area
 
 # Run the whole channel at tt in both ranges and print the conversion gains.
 all: channel
 
-channel:
-	@$(SIM) channel_fast --corner tt --out build/make/channel_fast -j 1 | grep -E "conv_gain_db|sum_rel_db|idd_ma|dark_mv|row"
-	@$(SIM) channel_slow --corner tt --out build/make/channel_slow -j 1 | grep -E "conv_gain_db|sum_rel_db|idd_ma|dark_mv|row"
+channel: extract
+	@mkdir -p build/make; set -o pipefail; \
+	for range in fast slow; do \
+	    echo "make: running channel_$$range at tt"; \
+	    $(SIM) channel_$$range --corner tt --out build/make/channel_$$range -j 1 > build/make/channel_$$range.log \
+	        || { tail -20 build/make/channel_$$range.log; echo "make: channel_$$range failed"; exit 1; }; \
+	    grep -E "^row|conv_gain_db" build/make/channel_$$range.log | grep -E "^row (conv_gain|sum_freq|idd)"; \
+	    grep -q "^row conv_gain_$${range}_tt, met" build/make/channel_$$range.log \
+	        || { echo "make: channel_$$range printed no conversion gain within its window"; exit 1; }; \
+	    echo "make: channel_$$range done"; \
+	done
 
 # The checks that CI runs.
 test: measure-tests extract signoff
@@ -32,6 +40,7 @@ measure-tests:
 	tclsh tests/measure/headroom_measure.tcl
 	tclsh tests/measure/recovery_measure.tcl
 	tclsh tests/layout/merge_fingers_test.tcl
+	tclsh tests/layout/symmetry_test.tcl
 	tclsh tests/plots/conv_gain_data_test.tcl
 	tclsh tests/model/extract_test.tcl
 	tclsh tests/model/model_test.tcl
@@ -54,16 +63,21 @@ extract: layout
 	signoff extract signoff/bq_ota.toml bq_ota
 	tclsh layout/merge_fingers.tcl build/extracted/bq_ota.spice build/merged/bq_ota.spice
 
-# Run the dark channel with 100 mismatch samples at tt and at ss_cold, the worst corner of the
-# 10-sample rows, in both ranges (outside CI).
+# Run the dark channel with 100 mismatch samples at ss_cold, the worst corner of the 10-sample
+# rows, in both ranges, and print the mean and 3 sigma (outside CI).
 offset-100: extract
-	$(SIM) channel_dark_fast channel_dark_slow --corner tt --samples 100 -j $(JOBS) --out build/offset100/tt
-	$(SIM) channel_dark_fast channel_dark_slow --corner ss_cold --samples 100 -j $(JOBS) --out build/offset100/ss_cold
+	@mkdir -p build; set -o pipefail; \
+	$(SIM) channel_dark_fast channel_dark_slow --corner ss_cold --samples 100 -j $(JOBS) --out build/offset100 \
+	    | tee build/offset100.log | grep -E "^row"
 
 # Draw bq_ota with the kit's device generators and write its GDS.
 layout:
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bq_ota.tcl
+
+# Print the extracted capacitance of each p/n pair of bq_ota's nets and fail beyond 3%.
+layout-symmetry: extract
+	tclsh layout/symmetry.tcl build/extracted/bq_ota.spice
 
 # Plot the drawn bq_ota into doc/.
 layout-plot: layout
@@ -81,7 +95,7 @@ crossings: extract
 WAVEFORM ?= build/waveform
 waveform: extract
 	rm -rf $(WAVEFORM)/spec $(WAVEFORM)/fast.dat $(WAVEFORM)/slow.dat
-	signoff sim signoff/datasheet.toml output_fast output_slow --corner tt -j 2 --out $(WAVEFORM)
+	signoff sim doc/datasheet.toml output_fast output_slow --corner tt -j 2 --out $(WAVEFORM)
 	cp $(WAVEFORM)/spec/output_fast/tt/output.dat $(WAVEFORM)/fast.dat
 	cp $(WAVEFORM)/spec/output_slow/tt/output.dat $(WAVEFORM)/slow.dat
 
@@ -93,7 +107,7 @@ area:
 # response and plot it (outside CI).
 sweep: extract
 	rm -rf build/sweep
-	signoff sim signoff/datasheet.toml sweep --corner tt -j 1 --out build/sweep/run
+	signoff sim doc/datasheet.toml sweep --corner tt -j 1 --out build/sweep/run
 	cp build/sweep/run/spec/sweep/tt/fast.dat build/sweep/run/spec/sweep/tt/slow.dat build/sweep/
 	@for range in fast slow; do echo "---- $$range range ----"; cat build/sweep/$$range.dat; done
 	$(MAKE) $(PLOTS)/carrier_offset.png

@@ -1,6 +1,9 @@
-* biquad alone, DC gain and response at f0
-.param fclk=4meg f0={fclk/100} t1=60u t2=160u vin=0.1
+* biquad alone, DC gain, f0 and Q from four tones
+.param fclk=4meg fbase={fclk/200} tsettle=40u vdc=0.05 vtone=0.04
 .include ../cells/bq.spice
+
+* Keep the default solver. KLU ran a fifth faster but at ff_hot left a 0.5 mV wander on the held
+* outputs, which took 10% off the 2 f0 tone.
 
 * supply from 0 V
 Vdd vdd 0 PWL(0 0 2u {vdd})
@@ -19,8 +22,10 @@ Vclk clks 0 PULSE(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})
 Rclk clks clk 1k
 Xck vdd 0 clk p1 p1b p2 p2b p1a p1ab p2a p2ab clkgen
 
-* DC step, then a tone at f0, about the mixer's common mode and through its load
-Bdiff vd 0 V = time < t1 ? vin : vin*sin(2*pi*f0*(time - t1))
+* DC level and tones at f0/2, f0, 3f0/2 and 2f0, about the mixer's common mode and through its load
+* Alternate sine and cosine to keep the input peak near 0.15 V.
+Bdiff vd 0 V = vdc + vtone*(sin(2*pi*fbase*time) + cos(4*pi*fbase*time)
++ + sin(6*pi*fbase*time) + cos(8*pi*fbase*time))
 Bip ips 0 V = v(vdd) - 0.35 + v(vd)/2
 Bin ins 0 V = v(vdd) - 0.35 - v(vd)/2
 Rlp ips inp 35k
@@ -31,10 +36,15 @@ Xbq vdd 0 inp inn outp outn ib1 ib2 vcm_in vcm_out p1 p1b p2 p2b p1a p1ab p2a p2
 Cop outp 0 1p
 Con outn 0 1p
 
+* tone plan for the measurement
+Vfclk nfclk 0 {fclk}
+Vfbase nfbase 0 {fbase}
+Vtsettle ntsettle 0 {tsettle}
+
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn)
-tran 20n 160u
+save v(outp) v(outn) v(inp) v(inn) v(nfclk) v(nfbase) v(ntsettle)
+tran 20n 90u
 .include bq_response_measure.inc
 .endc
 .end

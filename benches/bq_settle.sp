@@ -35,10 +35,12 @@ Vfclk nfclk 0 {fclk}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(p1a) v(p2a) v(vdd) v(nts) v(nfclk)
+save v(outp) v(outn) v(xbq.v1p) v(xbq.v1n) v(p1a) v(p2a) v(vdd) v(nts) v(nfclk)
 * Cap the step at 4 ns, because with no fourth argument the 1 ns print step becomes the largest
 * step and pins the whole run to it.
 tran 1n 20u 0 4n
+let vo = v(outp) - v(outn)
+let vfirst = v(xbq.v1p) - v(xbq.v1n)
 .include settle_measure.inc
 .endc
 .end

@@ -6,7 +6,8 @@
 .include ../cells/bq.spice
 .include channel.inc
 * KLU solves this whole clocked channel about a fifth faster than the default solver. It is kept
-* out of the biquad-alone benches, where it ran ten times slower and moved the settling figure.
+* out of the biquad-alone benches, where it ran bq_settle ten times slower and left a wander on
+* the held outputs of bq_response at ff_hot.
 .options klu
 .control
 set num_threads=1

@@ -5,8 +5,8 @@
 * supply from 0 V
 Vdd vdd 0 PWL(0 0 5u {vdd})
 
-* static reference and range pin
-Vref ref 0 PWL(0 0 5u {vdd})
+* reference held high, then low once the peak has settled
+Vref ref 0 PWL(0 0 5u {vdd} 40u {vdd} 40.1u 0)
 Vspd sp 0 PWL(0 0 5u {speed*vdd})
 
 * photodiode at the 10 uA peak, held as DC

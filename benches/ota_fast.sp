@@ -1,5 +1,6 @@
 * bq_ota loop stability, fast range
-.param ibias=12.5u period=250n
+.param speed=1 period=250n
+.include ota_bias.inc
 .include ota_loops.inc
 .control
 set num_threads=1

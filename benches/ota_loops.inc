@@ -1,17 +1,5 @@
 * biquad OTA loop bench body, shared by the fast and slow decks
 
-* supply, bias and references
-Vdd vdd 0 DC {vdd} PWL(0 0 10u {vdd})
-* bias sources that, like the bias mirror, cannot lift ib above vdd
-Bib1 vdd ib1 I={ibias}*(1+tanh((v(vdd)-v(ib1)-0.15)/0.03))/2
-Bib2 vdd ib2 I={ibias}*(1+tanh((v(vdd)-v(ib2)-0.15)/0.03))/2
-Bcmo vcm_src 0 V=v(vdd)/2
-Rcmo vcm_src vcm 1k
-Ccmo vcm 0 5p
-Bcmi vcmi_src 0 V=min(v(vdd), 0.55)
-Rcmi vcmi_src vcmi 1k
-Ccmi vcmi 0 5p
-
 * clocks, frozen in phase 1 for .op and .ac
 Vp1 p1s 0 DC {vdd} PULSE(0 {vdd} 5n 0.3n 0.3n {period/2-5.6n} {period})
 Vp1b p1bs 0 DC 0 PULSE({vdd} 0 5n 0.3n 0.3n {period/2-5.6n} {period})
@@ -65,7 +53,7 @@ Cl2p n2p 0 3.41p
 Cl2n n2n 0 3.41p
 
 * CMFB bank as operated: each output meets a freshly reset bank capacitor twice a period
-.param cbank=35f rbank={period/(2*cbank)}
+.param cbank=25f rbank={period/(2*cbank)}
 Rbk1p o1p vcm {rbank}
 Rbk1n o1n vcm {rbank}
 Rbk2p o2p vcm {rbank}

@@ -38,6 +38,8 @@ let g1db = ac1.gain1
 let g2db = ac1.gain2
 
 * read the crossings, each measure cleared first so that a failure shows
+* Bring each margin into -180 to 180 deg, because the unwrapped phase of the extracted OTA's
+* loops starts one turn up below 1 kHz, where the 10 Gohm DC paths set the feedback.
 let fu1 = 0
 let fu2 = 0
 let pm1 = 0
@@ -46,9 +48,11 @@ meas ac fu1 when t1db=0 fall=1
 meas ac fu2 when t2db=0 fall=1
 if fu1 > 0
   meas ac pm1 find t1pm at=fu1
+  let pm1 = pm1 - 360*floor((pm1 + 180)/360)
 end
 if fu2 > 0
   meas ac pm2 find t2pm at=fu2
+  let pm2 = pm2 - 360*floor((pm2 + 180)/360)
 end
 meas ac a01 find g1db at=100
 meas ac a02 find g2db at=100
@@ -101,9 +105,11 @@ meas ac fc1 when tc1db=0 fall=1
 meas ac fc2 when tc2db=0 fall=1
 if fc1 > 0
   meas ac pmc1 find tc1pm at=fc1
+  let pmc1 = pmc1 - 360*floor((pmc1 + 180)/360)
 end
 if fc2 > 0
   meas ac pmc2 find tc2pm at=fc2
+  let pmc2 = pmc2 - 360*floor((pmc2 + 180)/360)
 end
 
 * report the worse common-mode loop

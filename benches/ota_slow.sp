@@ -1,5 +1,6 @@
 * bq_ota loop stability, slow range
-.param ibias=3.125u period=2u
+.param speed=0 period=2u
+.include ota_bias.inc
 .include ota_loops.inc
 .control
 set num_threads=1

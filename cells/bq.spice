@@ -2,13 +2,19 @@
 .subckt bq vdd vss inp inn outp outn ib1 ib2 vcm_in vcm_out p1 p1b p2 p2b p1a p1ab p2a p2ab
 
 * integrators
+* C_d and C_b tie each OTA's n input to its p output and its p input to its n output, so charge
+* drawn from x1p or x2p raises the n output. Each period, in differential voltages, v1 changes by
+* (C_c vo + C_e dvo - C_g vin)/C_d and vo by -C_a v1/C_b, and the DC gain is +C_g/C_c.
 Xota1 vdd vss x1p x1n v1p v1n ib1 vcm_out p1 p1b p2 p2b bq_ota
 Xota2 vdd vss x2p x2n outp outn ib2 vcm_out p1 p1b p2 p2b bq_ota
 
-* C_g input branch, 2 units a side, its own subcircuit so that a bench can load the mixer with it
+* C_g input branch, 2 units a side (K = C_g/C_c = 2), its own subcircuit so that a bench can load
+* the mixer with it
 Xgin inp inn x1p x1n vcm_in p1 p1b p2 p2b p1a p1ab p2a p2ab vdd vss bq_gin
 
-* C_a, first to second integrator, delayed and crossed, 1 unit a side
+* C_a, first to second integrator, 1 unit a side (A = 1/16)
+* v1p is sampled in phase 2 and its charge is drawn from x2p in phase 1, which raises outn, so vo
+* falls with v1 of the period before. This is the loop's one inversion.
 Xsa1 v1p abp p2 p2b vdd vss bq_tgm
 Xsa2 v1n abn p2 p2b vdd vss bq_tgm
 Xsa3 abp vcm_out p1 p1b vdd vss bq_tgm
@@ -20,7 +26,10 @@ Xsa8 atn x2n p1a p1ab vdd vss bq_tg
 XCap atp abp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCan atn abn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* C_c, output to first integrator, delay-free and crossed, 1 unit a side
+* C_c, output to first integrator, 1 unit a side (C = 1/16, f0 = fclk/100 with A)
+* outp pushes C_c (outp - vcm_out) into x1p during phase 1, as the second OTA settles, which
+* lowers v1n, so v1 rises with the new vo.
+* With C_a inverting, the loop of the two integrators is negative and resonates.
 Xsc1 outp cbp p1 p1b vdd vss bq_tgm
 Xsc2 outn cbn p1 p1b vdd vss bq_tgm
 Xsc3 cbp vcm_out p2 p2b vdd vss bq_tgm
@@ -32,7 +41,8 @@ Xsc8 ctn vcm_in p2a p2ab vdd vss bq_tg
 XCcp ctp cbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCcn ctn cbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* C_e damping, unswitched from the output to the first integrator input, crossed, 23 units a side (Q near 0.7)
+* C_e damping, unswitched from outp to x1p, 22 units a side (Q = 0.711, 23 units give 0.68)
+* It acts with the sign of C_c on each change of vo, so the loop through C_a damps the resonance.
 * It stays unswitched so that the first OTA's offset is not sampled onto it each period, which
 * would multiply that offset by (C_g + C_c + C_e)/C_c at the output.
 XCep1 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -57,7 +67,6 @@ XCep19 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCep20 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCep21 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCep22 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCep23 x1p outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCen1 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCen2 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCen3 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -80,7 +89,6 @@ XCen19 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCen20 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCen21 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCen22 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCen23 x1n outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * C_d, first integrator feedback, 16 units a side (f0 = fclk/100)
 XCdp1 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -155,8 +163,8 @@ Cbp3 abp vss 5f
 Cbp4 abn vss 5f
 Cbp5 cbp vss 5f
 Cbp6 cbn vss 5f
-Cbp7 outp vss 115f
-Cbp8 outn vss 115f
+Cbp7 outp vss 110f
+Cbp8 outn vss 110f
 Cbp9 v1p vss 80f
 Cbp10 v1n vss 80f
 Cbp11 outp vss 80f

@@ -2,20 +2,23 @@
 .subckt mixer vdd vss inp inn ref outp outn iz
 
 * tail mirror, 1:1 from I_Z
-XMd iz iz vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; long L for tail match
-XMt1 s1 iz vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMt2 s2 iz vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* The quad commutates tail mismatch to fc, so the tails are sized for headroom, not match.
+XMd iz iz vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; W/L 16, V_DSAT 0.06 to 0.11 V over the corners
+XMt1 s1 iz vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; s2 falls to 0.22 V at the 10 uA peak
+XMt2 s2 iz vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * degenerated input pair, density replicated by the VOCM_TIA diode in bias
 XM1 d1 inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58 ; wide for a low V_GS, so VOCM_TIA fits at ss_cold
 XM2 d2 inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
 XRs s1 s2 vss sky130_fd_pr__res_high_po w=1 l=155 ; R_s + 2/gm = 2 R_L sets G_mix near 1
 
-* switching quad, lvt keeps the pair drains up at 1.62 V
-XM3 outn lo d1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XM4 outp lo d2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XM5 outp lob d1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XM6 outn lob d2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* switching quad
+* The conducting device's drain sits 0.6 V below its gate at the peak, so its V_GS - V_DSAT
+* must exceed 0.6 V at 125 C. Standard V_T does that with its body effect, where lvt does not.
+XM3 outn lo d1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.2 as=4.64 ad=4.64 ps=32.58 pd=32.58 ; wide to lift the pair drains at ss cold, L 0.2 clear of the roll-off at 0.15
+XM4 outp lo d2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM5 outp lob d1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XM6 outn lob d2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * poly loads, 0.35 V drop at I_T, three times minimum area for offset
 XRlp vdd outp vss sky130_fd_pr__res_high_po w=2 l=214 ; 35 kohm

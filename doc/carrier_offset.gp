@@ -1,7 +1,7 @@
 # Carrier-offset response of the model
 
 # The data are fast.dat and slow.dat in build/sweep, from the carrier-offset sweep of the
-# real-number model (the sweep bench of signoff/datasheet.toml). Their rows hold the tone's
+# real-number model (the sweep bench of doc/datasheet.toml). Their rows hold the tone's
 # offset from the reference over f0 and the baseband level relative to the in-phase gain (dB).
 
 # check that both ranges are there with offsets on both sides

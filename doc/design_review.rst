@@ -220,3 +220,98 @@ fresh clone) was then reviewed, which gave these repairs before the layout.
        loads. The channel and dark benches use the KLU solver, the extracted OTA runs with its
        fingers merged, and ``bq_settle`` caps its step at 4 ns.
      - The CPU total that ``.ci/run`` prints, recorded in the README
+
+Release review
+==============
+
+The release (both configurations SIGNOFF PASS) was reviewed by reading its cells, benches, layout
+script and GDS, model and documents, by a CI run in a fresh clone, and by simulating the OTA
+benches with the bias cell's currents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - With 23 units of C_e the E-circuit's poles sit at Q = 0.68 and f0 = fclk/98, read as
+       -3.20 dB at fclk/100. One point in a -4 to -2.3 dB window also passes a 10% error of f0.
+     - Misses the specified Q
+     - C_e is 22 units (Q = 0.711). ``bq_response`` fits f0 and Q from DC and four tones.
+     - Rows ``bq_q`` (0.686 to 0.728) and ``bq_f0_ratio`` (97 to 103) at every corner, and
+       ``tests/measure/bq_response_measure.tcl``
+   * - V2
+     - ``bq_settle`` sampled only the output, so charge that the first OTA leaves behind showed
+       only as a shift of f0 and Q.
+     - A locked row judged half the filter
+     - The bench samples V1 as it samples the output and reports the worse.
+     - ``bq_settle_fast``, and ``tests/measure/settle_measure.tcl`` with the pick in both orders
+   * - V3
+     - The OTA loop benches took behavioural bias currents and an ideal VCM. With the bias cell
+       the fast OTA read 61.3 dB at ss_hot and 55.1 dB at the ff, 1.62 V, 125 C crossing, where
+       the bias runs 1.5 times its typical current.
+     - Degrades margin of a locked row
+     - The benches take their currents, VCM_IN and VCM_OUT from the bias cell. The OTA has wider
+       PMOS cascodes, sinks of W/L 24, NMOS cascodes of L 3 and a 25 fF bank unit.
+     - Rows ``ota_gain_margin_fast`` and ``ota_gain_margin_slow`` (at least 63 dB at every
+       corner), and ``make crossings``. The crossing stays short of 63 dB and is listed in
+       ``signoff/pending``.
+   * - V4
+     - The headroom row held ``ref`` high only and left out the quad. With it, the conducting
+       XM3 was in triode at ss_hot (-33.4 mV fast, -16.7 mV slow), and the tails had 12.8 mV.
+     - Hides a device out of saturation
+     - The bench judges the conducting quad devices with ``ref`` high and then low. The quad is
+       standard V_T at 16/0.2 and the tails W/L 16.
+     - Row ``headroom_margin`` (at least 50 mV) at every corner, ``make crossings``, and
+       ``tests/measure/headroom_measure.tcl``
+   * - V5
+     - The greedy track assignment gave p and n nets different neighbours (outp 49.0 fF against
+       outn 47.2 fF to all nets), and the NMOS-cascode bias units were not mirrored.
+     - Degrades offset and common-mode rejection
+     - ``bq_ota`` is redrawn with mirrored track orders and a supply track between the halves.
+     - ``make layout-symmetry`` (p/n pairs within 3%), rows ``dark_nominal_fast`` and
+       ``dark_nominal_slow``
+   * - V6
+     - One sink row of 39 fingers set a 250 um cell width, with 223 um folding buses.
+     - Area, and margin of settling
+     - Sinks in four short common-centroid rows, the cell within 10,000 um2 at 2:1.
+     - ``bq_ota.area_um2``, ``bq_settle_fast``
+   * - V7
+     - The layout script was 590 lines of general generators with a channel router, and the
+       pair's dummies were separate diffusions.
+     - A rule of the plan
+     - One script for this cell from explicit tables, pair rows as one diffusion with tied-off
+       end fingers, one MIM unit size.
+     - DRC and LVS of ``signoff/bq_ota.toml``, its OTA row, and reading ``layout/bq_ota.tcl``
+   * - V8
+     - ``signoff/datasheet.toml`` sat in ``signoff/`` but CI ran only the two other
+       configurations.
+     - A check that is not run
+     - The datasheet runs moved to ``doc/datasheet.toml``, and ``make signoff`` runs every
+       configuration in ``signoff/``.
+     - ``.ci/run``
+   * - V9
+     - Two records of the 100-sample offset, results from an older commit, a noise figure not
+       called an estimate, a set-up without Icarus Verilog and tcllib, and untrue comments.
+     - Documents that are not true
+     - One offset record from the committed netlists, every figure from the release run, the
+       comments made true.
+     - Reading README, datasheet, the cells and the fault patch
+   * - V10
+     - The datasheet lacked pin levels, output common mode and swing, measured f0 and Q, and a
+       statement on power-down, and scaled the area by the first cut's utilisation.
+     - A datasheet a customer can't design with
+     - Those rows are added, and the area comes from the drawn cell and a stated estimate. The
+       power-up time, PSRR and the DC photocurrent range come with later benches.
+     - Reading the datasheet
+   * - V11
+     - ``make`` in a fresh clone did not build the extraction, printed "not measured" for every
+       row and exited 0.
+     - The main command fails silently
+     - ``channel`` depends on the extraction, fails when a run fails or prints no gain within
+       its window, and reports each range as it starts and ends.
+     - ``make`` in a fresh clone

@@ -1,6 +1,6 @@
 # Output waveform at 5 uA
 
-# The data are output.dat of the output_fast and output_slow benches of signoff/datasheet.toml,
+# The data are output.dat of the output_fast and output_slow benches of doc/datasheet.toml,
 # run at tt by make waveform, with columns time, V(outp) - V(outn), tone amplitude (uA) and
 # carrier periods after the step.
 

@@ -1,51 +1,8 @@
 # bq_ota layout
 
-# Device sizes: type, finger width (um), length (um), fingers of each device
-# Bias and reference units take the finger size of the row they sit in.
-array set size {
-    pair   {pfet_01v8_lvt 20  1   12}
-    tail   {pfet_01v8_lvt 10  2   20}
-    load   {pfet_01v8_lvt 8   2   6}
-    pcasc  {pfet_01v8_lvt 12  3   6}
-    cpb    {pfet_01v8_lvt 0.6 1   1}
-    ncasc  {nfet_01v8     12  2   2}
-    cn     {nfet_01v8     4   2   1}
-    cnb    {nfet_01v8     0.6 2.8 1}
-    sink   {nfet_01v8     4   6   16}
-    swn    {nfet_01v8_lvt 0.42 0.15 1}
-    swp    {pfet_01v8_lvt 0.42 0.35 1}
-}
-# MIM units: side (um)
-array set mim {sense 4.7 bank 3.9 dummy 3.9}
-
 set out_gds build/gds/bq_ota.gds
 
-# Routing pitches (um)
-set track_pitch 0.52
-set trunk_pitch 0.8
-set seg_gap 0.5
-
-# Trunk slots on metal3, mirrored pairs about x = 0
-set trunk_slots {
-    cmfb 0
-    outp -1 outn 1
-    foldp -2 foldn 2
-    loadp -3 loadn 3
-    inp -4 inn 4
-    sap_top -5 san_top 5
-    sap_bot -6 san_bot 6
-    sbp_top -7 sbn_top 7
-    sbp_bot -8 sbn_bot 8
-    cmfb_ref -9 vcp 9
-    vcn -10 vbp 10
-    ib -11 bias_mid 11
-    cp_mid -12 rn_mid 12
-    ref_mid -13 tail 13
-    vss -14 vdd 14
-}
-
 proc msg {text} { puts "bq_ota: $text"; flush stdout }
-
 proc ongrid {v} { return [expr {round($v * 200.0) / 200.0}] }
 
 proc rect {layer x0 y0 x1 y1} {
@@ -71,686 +28,476 @@ proc via3 {x y} {
     rect m4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
 }
 
-proc hbus {layer x0 x1 y} {
-    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
-    rect $layer [expr {$x0-0.19}] [expr {$y-0.19}] [expr {$x1+0.19}] [expr {$y+0.19}]
-}
-
 proc vbar {layer x y0 y1 {half 0.115}} {
     if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
     rect $layer [expr {$x-$half}] $y0 [expr {$x+$half}] $y1
 }
 
-# Trunk bookkeeping: every point where a net's metal3 trunk must land
-proc trunk_x {net} {
-    global trunk_slots trunk_pitch
-    if {![dict exists $trunk_slots $net]} { return "" }
-    return [expr {[dict get $trunk_slots $net] * $trunk_pitch}]
+# Trunks on metal3: name, net, x
+set trunk_table {
+    vss vss 0.0
+    ib ib -0.8           vbp vbp 0.8
+    loadp loadp -1.6     loadn loadn 1.6
+    outp outp -2.4       outn outn 2.4
+    inp inp -3.2         inn inn 3.2
+    foldp foldp -4.0     foldn foldn 4.0
+    cp_top cp_top -4.8   vdd vdd 4.8
+    vcp vcp -5.6         ref_mid ref_mid 5.6
+    tail tail -6.4
+    cmfb cmfb -8.8       cmfb_ref cmfb_ref 8.8
+    outp_l outp -30.0    outn_r outn 30.0
+    vcn_l vcn -30.8      vcn_r vcn 30.8
+    vcp_l vcp -31.6      cmfb_ref_r cmfb_ref 31.6
+}
+foreach {name net x} $trunk_table { set trunk($name) [list $net $x] }
+
+proc land {name y} {
+    global trunk landings
+    lassign $trunk($name) net x
+    via2 $x $y
+    lappend landings($name) $y
 }
 
-proc land {net y kind} {
-    global landings
-    lappend landings($net) [list $y $kind]
+# Tracks and gate buses on metal2: each is a net at one y, with the trunks it reaches
+proc track {key net y trunks} {
+    global tracks
+    dict set tracks $key [dict create net $net y $y trunks $trunks xs {}]
 }
 
-# Draw one device segment in its own cell and measure it
-# The kit's generators always draw at the origin, so each segment becomes a cell that is placed.
+proc touch {key x} {
+    global tracks
+    dict with tracks $key { lappend xs $x }
+    return [dict get $tracks $key y]
+}
+
+proc draw_tracks {} {
+    global tracks trunk pieces
+    dict for {key t} $tracks {
+        dict with t {
+            set all $xs
+            foreach name $trunks { lappend all [lindex $trunk($name) 1] }
+            if {![llength $xs]} { error "track $key has no via" }
+            set x0 [expr {[tcl::mathfunc::min {*}$all] - 0.19}]
+            set x1 [expr {[tcl::mathfunc::max {*}$all] + 0.19}]
+            rect m2 $x0 [expr {$y - 0.19}] $x1 [expr {$y + 0.19}]
+            lappend pieces [list $net $x0 $x1 $y]
+            foreach name $trunks { land $name $y }
+        }
+    }
+}
+
+# Fail on two metal2 pieces of different nets that touch
+proc check_pieces {} {
+    global pieces
+    set n [llength $pieces]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $pieces $i] na a0 a1 ya
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $pieces $j] nb b0 b1 yb
+            if {$na ne $nb && abs($ya - $yb) < 0.5 && $a0 < $b1 + 0.14 && $b0 < $a1 + 0.14} {
+                error "metal2 $na at $ya meets $nb at $yb"
+            }
+        }
+    }
+}
+
+# Draw one device cell with the kit's generator and place its centre at x, y
 set cell_count 0
-proc device_cell {dev w l nf pads} {
+proc device {dev w l nf topc botc x y} {
     global cell_count
     incr cell_count
-    set name bq_ota_dev$cell_count
+    set name bq_ota_d$cell_count
     load $name
-    set topc [expr {$pads ne "bottom"}]
-    set botc [expr {$pads ne "top"}]
     set params [dict merge [sky130::sky130_fd_pr__${dev}_defaults] \
         [list w $w l $l nf $nf guard 0 topc $topc botc $botc]]
     sky130::sky130_fd_pr__${dev}_draw $params
-    set diffc [expr {[string match p* $dev] ? "pdiffc" : "ndiffc"}]
-    select top cell
-    select clear
-    select area $diffc
-    set cb [select bbox]
-    select clear
-    select area polycont
-    set pb [select bbox]
-    select clear
-    set um 0.005
-    lassign $cb cx0 cy0 cx1 cy1
-    lassign $pb px0 py0 px1 py1
-    foreach v {cx0 cy0 cx1 cy1 px0 py0 px1 py1} { set $v [expr {[set $v] * $um}] }
-    return [dict create name $name cx0 $cx0 cx1 $cx1 cy [expr {($cy0+$cy1)/2.0}] \
-        ptop [expr {$py1 - 0.085}] pbot [expr {$py0 + 0.085}] \
-        pitch [expr {($cx1 - $cx0 - 0.17) / $nf}]]
-}
-
-proc place {cell x y {orient ""}} {
     load bq_ota
-    select top cell
     box values [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
-    if {$orient eq ""} {
-        getcell $cell child 0 0
-    } else {
-        getcell $cell $orient child 0 0
-    }
+    getcell $name child 0 0
 }
 
-# Greedy track assignment: spans is a list of {net x0 x1 allowed}, returns net -> track
-proc assign_tracks {spans} {
-    set order [lsort -command {apply {{a b} {
-        set la [llength [lindex $a 3]]; set lb [llength [lindex $b 3]]
-        if {$la != $lb} { return [expr {$la - $lb}] }
-        return [expr {([lindex $b 2]-[lindex $b 1]) > ([lindex $a 2]-[lindex $a 1]) ? 1 : -1}]
-    }}} $spans]
-    set used [dict create]
-    set result [dict create]
-    foreach s $order {
-        lassign $s net x0 x1 allowed
-        set done 0
-        foreach t $allowed {
-            set clash 0
-            if {[dict exists $used $t]} {
-                foreach iv [dict get $used $t] {
-                    lassign $iv a b
-                    if {$x0 < $b + 0.8 && $x1 > $a - 0.8} { set clash 1; break }
-                }
-            }
-            if {!$clash} {
-                dict lappend used $t [list $x0 $x1]
-                dict set result $net $t
-                set done 1
-                break
-            }
+# Find the track of a net in the first of the given lines that has one
+proc find_track {lines net} {
+    global tracks
+    foreach line $lines {
+        foreach key [list $line/$net $line/$net/t] {
+            if {[dict exists $tracks $key]} { return $key }
         }
-        if {!$done} { error "no track left for $net" }
     }
-    return $result
+    error "no track for $net in $lines"
 }
 
-# Channel tracks for nets reaching the given x positions (net -> list), each spanning to its trunk
-proc channel_tracks {xs} {
-    set spans {}
-    set allowed {}
-    for {set t 0} {$t < 40} {incr t} { lappend allowed $t }
-    dict for {net list} $xs {
-        set x0 [tcl::mathfunc::min {*}$list]; set x1 [tcl::mathfunc::max {*}$list]
-        set tx [trunk_x $net]
-        if {$tx ne ""} { set x0 [expr {min($x0, $tx)}]; set x1 [expr {max($x1, $tx)}] }
-        lappend spans [list $net $x0 $x1 $allowed]
-    }
-    set tracks [assign_tracks $spans]
-    return [list $tracks [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}]]
-}
+# One diffusion: gates per finger (net, net/b for a bottom contact, - for a dummy tied to its
+# outer column), nets per column (=net for a column wired by hand); vdd and vss columns drop to
+# the tap strip at ydrop
+proc segment {lines x y dev w l gates cols {ydrop ""}} {
+    set nf [llength $gates]
+    if {[llength $cols] != $nf + 1} { error "$lines: [llength $cols] columns for $nf fingers" }
+    set pitch [expr {$l + 0.29}]
+    set pad [expr {$w / 2.0 + ([string match p* $dev] ? 0.32 : 0.275)}]
+    set topc 0; set botc 0
+    foreach g $gates { if {[string match */b $g]} { set botc 1 } else { set topc 1 } }
+    device $dev $w $l $nf $topc $botc $x $y
 
-# Draw a metal2 bus over the given x positions at y, run on to its net's trunk; returns its left end
-proc trunk_bus {net xs y} {
-    set x0 [tcl::mathfunc::min {*}$xs]; set x1 [tcl::mathfunc::max {*}$xs]
-    set tx [trunk_x $net]
-    if {$tx ne ""} {
-        set x0 [expr {min($x0, $tx)}]; set x1 [expr {max($x1, $tx)}]
-        via2 $tx $y
-        land $net $y m2
-    }
-    hbus m2 $x0 $x1 $y
-    return $x0
-}
-
-# Draw the channel buses on metal2, with a net spot where asked
-proc channel_buses {xs tracks ch0 marked} {
-    global track_pitch
-    dict for {net list} $xs {
-        set yt [expr {$ch0 - [dict get $tracks $net] * $track_pitch}]
-        set x0 [trunk_bus $net $list $yt]
-        if {$marked} {
-            spot $net m2 $x0 $yt
+    # Wire columns to their tracks, or drop them to the tap strip
+    set x0 [expr {$x - $nf * $pitch / 2.0}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set cx [expr {$x0 + $j * $pitch}]
+        set net [lindex $cols $j]
+        if {$net in {vdd vss} && !$botc && $ydrop ne ""} {
+            vbar m1 $cx [expr {$y - $w / 2.0 + 0.2}] $ydrop
+            continue
         }
+        if {[string index $net 0] eq "="} { continue }
+        set key [find_track $lines $net]
+        set yt [touch $key $cx]
+        if {abs($yt - $y) > $w / 2.0 - 0.25 + 1e-6} { error "$key at $yt is off the column at $y" }
+        via1 $cx $yt
     }
-}
 
-# One row of segments centred on x = 0; each segment is {key gates cols pads}
-proc row {name top rail topnets botnets segs} {
-    global size seg_gap track_pitch
-    msg "row $name"
-    set kind [expr {[string match p* [lindex $size([lindex $segs 0 0]) 0]] ? "p" : "n"}]
-
-    # Draw and measure each segment
-    set infos {}
-    set total 0.0
-    foreach s $segs {
-        lassign $s key gates cols pads
-        lassign $size($key) dev w l
-        set nf [llength $gates]
-        if {[llength $cols] != $nf + 1} { error "$name: $key has [llength $cols] columns for $nf fingers" }
-        set info [device_cell $dev $w $l $nf $pads]
-        dict set info w $w
-        dict set info l $l
-        dict set info width [expr {[dict get $info cx1] - [dict get $info cx0] + 0.12}]
-        lappend infos $info
-        set total [expr {$total + [dict get $info width]}]
-    }
-    set total [expr {$total + $seg_gap * ([llength $segs] - 1)}]
-
-    # Height above the device centre, so that the row hangs from its top edge
-    set wmax 0
-    foreach info $infos { set wmax [expr {max($wmax, [dict get $info w])}] }
-    set kmax [expr {int(floor(($wmax / 2.0 - 0.225) / $track_pitch + 1e-6))}]
-    set tbus_rel [expr {($kmax + 1) * $track_pitch}]
-    set ytop_rel [expr {$wmax / 2.0}]
-    foreach s $segs info $infos {
-        if {[lindex $s 3] eq "bottom"} { continue }
-        set pt [expr {[dict get $info ptop] - [dict get $info cy]}]
-        set tbus_rel [expr {max($tbus_rel, $pt)}]
-        set ytop_rel [expr {max($ytop_rel, $pt + 0.13)}]
-    }
-    if {[llength $topnets]} {
-        set ytop_rel [expr {max($ytop_rel, $tbus_rel + ([llength $topnets] - 1) * $track_pitch + 0.19)}]
-    }
-    set yc [ongrid [expr {$top - 0.2 - 0.55 - $ytop_rel}]]
-
-    # Place segments, collect columns and fingers
-    set x [expr {-$total / 2.0}]
-    set columns {}
-    set fingers {}
-    set wmax 0
-    foreach s $segs info $infos {
-        lassign $s key gates cols pads
-        set x0 [ongrid [expr {$x + 0.06 - [dict get $info cx0]}]]
-        set y0 [ongrid [expr {$yc - [dict get $info cy]}]]
-        place [dict get $info name] $x0 $y0
-        load bq_ota
-        set w [dict get $info w]
-        set wmax [expr {max($wmax, $w)}]
-        set pitch [dict get $info pitch]
-        set cxs {}
-        for {set j 0} {$j < [llength $cols]} {incr j} {
-            set cx [expr {$x0 + [dict get $info cx0] + 0.085 + $j * $pitch}]
-            lappend cxs $cx
-            lappend columns [list $cx [lindex $cols $j] $w $pads]
+    # Wire gates to their buses and dummies to their outer column
+    for {set k 0} {$k < $nf} {incr k} {
+        set fx [expr {$x0 + ($k + 0.5) * $pitch}]
+        set g [lindex $gates $k]
+        if {[string index $g 0] eq "-"} {
+            set outer [expr {$k == 0 ? $x0 - 0.115 : $x0 + $nf * $pitch + 0.115}]
+            set sign [expr {$g eq "-/b" ? -1 : 1}]
+            rect m1 [expr {min($outer, $fx)}] [expr {$y + $sign * ($w / 2.0 - 0.3)}] \
+                [expr {max($outer, $fx)}] [expr {$y + $sign * ($pad + 0.115)}]
+            continue
         }
-        for {set k 0} {$k < [llength $gates]} {incr k} {
-            set fx [expr {([lindex $cxs $k] + [lindex $cxs $k+1]) / 2.0}]
-            set g [lindex $gates $k]
-            set dummy [expr {$g eq $rail && [lindex $cols $k] eq $rail && [lindex $cols $k+1] eq $rail}]
-            set outer ""
-            if {$k == 0} { set outer [lindex $cxs 0] }
-            if {$k == [llength $gates] - 1} { set outer [lindex $cxs end] }
-            lappend fingers [list $fx $g $pads [expr {$y0 + [dict get $info ptop]}] \
-                [expr {$y0 + [dict get $info pbot]}] $dummy $outer $w]
-        }
-        set x [expr {$x + [dict get $info width] + $seg_gap}]
-    }
-    set xmin [expr {-$total / 2.0}]
-    set xmax [expr {$total / 2.0}]
-
-    # Source and drain tracks inside the diffusion
-    set kmax [expr {int(floor(($wmax / 2.0 - 0.225) / $track_pitch + 1e-6))}]
-    set spans {}
-    set netcols [dict create]
-    foreach c $columns {
-        lassign $c cx net w pads
-        if {$net eq $rail && $pads ne "both"} { continue }
-        dict lappend netcols $net $c
-    }
-    dict for {net cs} $netcols {
-        set x0 1e9; set x1 -1e9
-        set allowed {}
-        for {set k -$kmax} {$k <= $kmax} {incr k} { lappend allowed $k }
-        foreach c $cs {
-            lassign $c cx n w
-            set x0 [expr {min($x0, $cx)}]; set x1 [expr {max($x1, $cx)}]
-            set ok {}
-            foreach k $allowed {
-                if {abs($k * $track_pitch) <= $w / 2.0 - 0.225 + 1e-6} { lappend ok $k }
-            }
-            set allowed $ok
-        }
-        set tx [trunk_x $net]
-        if {$tx ne ""} { set x0 [expr {min($x0, $tx)}]; set x1 [expr {max($x1, $tx)}] }
-        lappend spans [list $net $x0 $x1 $allowed]
-    }
-    set tracks [assign_tracks $spans]
-    dict for {net cs} $netcols {
-        set yt [expr {$yc + [dict get $tracks $net] * $track_pitch}]
-        set cxs {}
-        foreach c $cs {
-            set cx [lindex $c 0]
-            via1 $cx $yt
-            lappend cxs $cx
-        }
-        trunk_bus $net $cxs $yt
-    }
-
-    # Gate buses above and below
-    set ytop [expr {$yc + $wmax / 2.0}]
-    set ybot [expr {$yc - $wmax / 2.0}]
-    set inner [expr {$yc + $kmax * $track_pitch + $track_pitch}]
-    set tbus [expr {$inner}]
-    set bbus [expr {2 * $yc - $inner}]
-    foreach f $fingers {
-        lassign $f fx g pads pt pb
-        if {$pads ne "bottom"} { set tbus [expr {max($tbus, $pt)}]; set ytop [expr {max($ytop, $pt + 0.13)}] }
-        if {$pads ne "top"} { set bbus [expr {min($bbus, $pb)}]; set ybot [expr {min($ybot, $pb - 0.13)}] }
-    }
-    set busy [dict create]
-    set i 0
-    foreach net $topnets { dict set busy $net [expr {$tbus + $i * $track_pitch}]; incr i }
-    if {$i} { set ytop [expr {max($ytop, $tbus + ($i - 1) * $track_pitch + 0.19)}] }
-    set i 0
-    foreach net $botnets { dict set busy $net [expr {$bbus - $i * $track_pitch}]; incr i }
-    if {$i} { set ybot [expr {min($ybot, $bbus - ($i - 1) * $track_pitch - 0.19)}] }
-    set gx [dict create]
-    foreach f $fingers {
-        lassign $f fx g pads pt pb dummy outer w
-        if {$dummy} { continue }
-        if {![dict exists $busy $g]} { error "$name: gate net $g has no bus" }
-        set yb [dict get $busy $g]
-        if {[lsearch $topnets $g] >= 0} {
-            if {$pads eq "bottom"} { error "$name: $g needs a top contact" }
-            if {$yb > $pt + 0.001} { vbar m1 $fx $pt $yb 0.13 }
+        if {[string match */b $g]} {
+            set yb [expr {$y - $pad}]
+            set key [find_track $lines [string range $g 0 end-2]/b]
         } else {
-            if {$pads eq "top"} { error "$name: $g needs a bottom contact" }
-            if {$yb < $pb - 0.001} { vbar m1 $fx $pb $yb 0.13 }
+            set yb [expr {$y + $pad}]
+            set key [find_track $lines $g/t]
         }
+        if {abs([touch $key $fx] - $yb) > 0.01} { error "$key is not at the gate contacts of $lines" }
         via1 $fx $yb
-        dict lappend gx $g $fx
     }
-    dict for {net xs} $gx {
-        trunk_bus $net $xs [dict get $busy $net]
-    }
-
-    # Tap rails
-    set rtop [expr {$ytop + 0.55}]
-    set rbot [expr {$ybot - 0.55}]
-    set rx0 [expr {$xmin - 0.3}]
-    set rx1 [expr {$xmax + 0.3}]
-    set tx [trunk_x $rail]
-    if {$tx ne ""} { set rx0 [expr {min($rx0, $tx - 0.5)}]; set rx1 [expr {max($rx1, $tx + 0.5)}] }
-    foreach yr [list $rtop $rbot] {
-        tap_rail $kind $rx0 $rx1 $yr
-        if {[trunk_x $rail] ne ""} { land $rail $yr m1 }
-    }
-
-    # Dummies: gate to the outer column
-    foreach f $fingers {
-        lassign $f fx g pads pt pb dummy outer w
-        if {!$dummy} { continue }
-        if {$outer eq ""} { error "$name: a dummy must end its segment" }
-        set xo [expr {$outer < $fx ? $outer - 0.115 : $outer + 0.115}]
-        if {$pads ne "bottom"} {
-            rect m1 [expr {min($xo, $fx)}] [expr {$yc + $w / 2.0 - 0.3}] [expr {max($xo, $fx)}] [expr {$pt + 0.115}]
-        } else {
-            rect m1 [expr {min($xo, $fx)}] [expr {$pb - 0.115}] [expr {max($xo, $fx)}] [expr {$yc - $w / 2.0 + 0.3}]
-        }
-    }
-
-    # Rail columns straight to the tap rail on the side without gate contacts
-    foreach c $columns {
-        lassign $c cx net w pads
-        if {$net ne $rail || $pads eq "both"} { continue }
-        if {$pads eq "top"} {
-            vbar m1 $cx [expr {$yc - $w / 2.0 + 0.1}] $rbot
-        } else {
-            vbar m1 $cx [expr {$yc + $w / 2.0 - 0.1}] $rtop
-        }
-    }
-
-    msg [format "row %s at y %.2f, rails %.2f and %.2f, %.1f um wide" $name $yc $rtop $rbot [expr {$xmax - $xmin}]]
-    return [dict create xmin $rx0 xmax $rx1 \
-        ybot [expr {$rbot - 0.2}] ytop [expr {$rtop + 0.2}] rtop $rtop rbot $rbot]
 }
 
-# A tap strip with its metal1 rail
-proc tap_rail {kind x0 x1 y} {
-    set diff [expr {$kind eq "p" ? "nsd" : "psd"}]
-    set cont [expr {$kind eq "p" ? "nsc" : "psc"}]
+# Tap strip with its metal1 rail, landing on the given trunks
+proc tap {kind x0 x1 y trunks} {
+    set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set cont [expr {$kind eq "n" ? "nsc" : "psc"}]
     rect $diff $x0 [expr {$y-0.2}] $x1 [expr {$y+0.2}]
     rect $cont [expr {$x0+0.2}] [expr {$y-0.085}] [expr {$x1-0.2}] [expr {$y+0.085}]
     rect li [expr {$x0+0.12}] [expr {$y-0.085}] [expr {$x1-0.12}] [expr {$y+0.085}]
     rect mcon [expr {$x0+0.2}] [expr {$y-0.085}] [expr {$x1-0.2}] [expr {$y+0.085}]
     rect m1 [expr {$x0+0.1}] [expr {$y-0.16}] [expr {$x1-0.1}] [expr {$y+0.16}]
+    foreach name $trunks {
+        global trunk
+        via1 [lindex $trunk($name) 1] $y
+        land $name $y
+    }
 }
 
-# Finger patterns
-proc repeat {pattern n} {
-    set out {}
-    while {[llength $out] < $n} { lappend out {*}$pattern }
-    return [lrange $out 0 $n-1]
+# Vertical tap strip; its contacts stop short of the ends, where horizontal strips may join it
+proc tap_column {kind x y0 y1} {
+    set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set cont [expr {$kind eq "n" ? "nsc" : "psc"}]
+    rect $diff [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+    rect $cont [expr {$x - 0.085}] [expr {$y0 + 0.7}] [expr {$x + 0.085}] [expr {$y1 - 0.7}]
+    rect li [expr {$x - 0.085}] [expr {$y0 + 0.6}] [expr {$x + 0.085}] [expr {$y1 - 0.6}]
+    rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.7}] [expr {$x + 0.085}] [expr {$y1 - 0.7}]
+    rect m1 [expr {$x - 0.16}] [expr {$y0 + 0.1}] [expr {$x + 0.16}] [expr {$y1 - 0.1}]
 }
 
-proc alternate {a b n} {
-    set out {}
-    for {set k 0} {$k < $n} {incr k} { lappend out [expr {$k % 2 ? $b : $a}] }
-    return $out
-}
 
-# Columns for fingers that share sources: drains alternate between fingers pairs
-proc shared_source_cols {fingers drain source} {
-    set cols {}
-    for {set k 0} {$k < [llength $fingers]} {incr k 2} {
-        lappend cols [dict get $drain [lindex $fingers $k]] $source
-    }
-    if {[llength $fingers] % 2} { error "odd finger count" }
-    lappend cols [dict get $drain [lindex $fingers end]]
-    return $cols
-}
-
-# Transmission-gate switches: pfet row over a routing channel over the nfet row
-proc switches {ytop tgates} {
-    global size track_pitch
-    msg "switches"
-    lassign $size(swp) pdev pw pl
-    lassign $size(swn) ndev nw nl
-    set pinfo [device_cell $pdev $pw $pl 1 top]
-    set ninfo [device_cell $ndev $nw $nl 1 bottom]
-    set pwidth [expr {[dict get $pinfo cx1] - [dict get $pinfo cx0] + 0.12}]
-    set nwidth [expr {[dict get $ninfo cx1] - [dict get $ninfo cx0] + 0.12}]
-    set pitch [ongrid [expr {max($pwidth, $nwidth) + 0.7}]]
-    set count [llength $tgates]
-    set dp [expr {[dict get $pinfo pitch] / 2.0}]
-    set dn [expr {[dict get $ninfo pitch] / 2.0}]
-
-    # Channel tracks for the switched nodes
-    set xs [dict create]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $tgates $i] ng pg a b
-        set xc [expr {($i - ($count - 1) / 2.0) * $pitch}]
-        dict lappend xs $a [expr {$xc - $dp}] [expr {$xc - $dn}]
-        dict lappend xs $b [expr {$xc + $dp}] [expr {$xc + $dn}]
-    }
-    lassign [channel_tracks $xs] tracks ntracks
-
-    # Vertical plan
-    set rtop [expr {$ytop - 0.2}]
-    set pbus2 [expr {$rtop - 0.75}]
-    set pbus1 [expr {$pbus2 - $track_pitch}]
-    set yp [expr {$pbus1 - ([dict get $pinfo ptop] - [dict get $pinfo cy])}]
-    set ch0 [expr {$yp - $pw / 2.0 - 0.6}]
-    set chn [expr {$ch0 - ($ntracks - 1) * $track_pitch}]
-    set yn [expr {$chn - 0.6 - $nw / 2.0}]
-    set nbus1 [expr {$yn + ([dict get $ninfo pbot] - [dict get $ninfo cy])}]
-    set nbus2 [expr {$nbus1 - $track_pitch}]
-    set rbot [expr {$nbus2 - 0.75}]
-
-    # Devices, gates and column straps
-    set gbus [dict create]
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $tgates $i] ng pg a b
-        set xc [expr {($i - ($count - 1) / 2.0) * $pitch}]
-        place [dict get $pinfo name] [ongrid [expr {$xc}]] [ongrid [expr {$yp - [dict get $pinfo cy]}]]
-        place [dict get $ninfo name] [ongrid [expr {$xc}]] [ongrid [expr {$yn - [dict get $ninfo cy]}]]
-        load bq_ota
-        set py [expr {$pg eq "p1b" ? $pbus1 : $pbus2}]
-        if {$py > $pbus1} { vbar m1 $xc $pbus1 $py 0.13 }
-        via1 $xc $py
-        dict lappend gbus $pg $xc
-        set ny [expr {$ng eq "p1" ? $nbus1 : $nbus2}]
-        if {$ny < $nbus1} { vbar m1 $xc $nbus1 $ny 0.13 }
-        via1 $xc $ny
-        dict lappend gbus $ng $xc
-        foreach net [list $a $b] sign {-1 1} {
-            set yt [expr {$ch0 - [dict get $tracks $net] * $track_pitch}]
-            vbar m1 [expr {$xc + $sign * $dp}] [expr {$yp - $pw / 2.0 + 0.1}] $yt
-            via1 [expr {$xc + $sign * $dp}] $yt
-            vbar m1 [expr {$xc + $sign * $dn}] [expr {$yn + $nw / 2.0 - 0.1}] $yt
-            via1 [expr {$xc + $sign * $dn}] $yt
-        }
-    }
-    channel_buses $xs $tracks $ch0 1
-    dict for {net list} $gbus {
-        set yb [dict get [list p1b $pbus1 p2b $pbus2 p1 $nbus1 p2 $nbus2] $net]
-        set x0 [tcl::mathfunc::min {*}$list]; set x1 [tcl::mathfunc::max {*}$list]
-        hbus m2 $x0 $x1 $yb
-        spot $net m2 $x0 $yb
-    }
-
-    # Taps and the pfet well
-    set half [expr {$count * $pitch / 2.0 + 0.5}]
-    tap_rail p [expr {-$half}] $half $rtop
-    tap_rail n [expr {-$half}] $half $rbot
-    land vdd $rtop m1
-    land vss $rbot m1
-    rect nwell [expr {-$half - 0.6}] [expr {$yp - $pw / 2.0 - 0.4}] [expr {$half + 0.6}] [expr {$rtop + 0.6}]
-    return [dict create ybot [expr {$rbot - 0.2}] ytop [expr {$rtop + 0.6}]]
-}
-
-# Label spots for nets that have no trunk
-proc spot {net layer x y} {
-    global spots
-    if {![info exists spots($net)]} { set spots($net) [list $layer $x $y] }
-}
-
-# MIM row: units outside the trunk band, wired up through a channel on metal2
-proc capacitors {ytop units} {
-    global track_pitch
-    msg "capacitors"
-    set cells [dict create]
-    foreach u $units {
-        lassign $u kind side top bot
-        if {![dict exists $cells $kind]} {
-            global mim cell_count
-            incr cell_count
-            set name bq_ota_mim$cell_count
-            load $name
-            set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $mim($kind) l $mim($kind)]]
-            sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
-            dict set cells $kind $name
-        }
-    }
-    load bq_ota
-
-    # Horizontal placement from the band outwards
-    set band 13.0
-    set gap 1.5
-    set places {}
-    foreach side {-1 1} {
-        set edge $band
-        set mine [lmap u $units {expr {[lindex $u 1] == $side ? $u : [continue]}}]
-        if {$side < 0} { set mine [lreverse $mine] }
-        foreach u $mine {
-            lassign $u kind s top bot
-            global mim
-            set w $mim($kind)
-            set half [expr {$w / 2.0 + 0.93}]
-            set c [expr {$side * ($edge + $half)}]
-            set edge [expr {$edge + 2 * $half + $gap}]
-            lappend places [list $kind $side $top $bot $c $w]
-        }
-    }
-
-    # Channel tracks
-    set xs [dict create]
-    foreach p $places {
-        lassign $p kind side top bot c w
-        dict lappend xs $top [expr {$c + $side * 0.73}]
-        dict lappend xs $bot [expr {$c - $side * ($w / 2.0 + 0.67)}]
-    }
-    lassign [channel_tracks $xs] tracks ntracks
-    set ch0 [expr {$ytop - 0.5}]
-    set wmax 0
-    foreach p $places { set wmax [expr {max($wmax, [lindex $p 5])}] }
-    set yc [expr {$ch0 - ($ntracks - 1) * $track_pitch - 1.0 - $wmax / 2.0 - 0.2}]
-
-    # Units and their stubs on metal4
-    foreach p $places {
-        lassign $p kind side top bot c w
-        set orient [expr {$side < 0 ? "" : "h"}]
-        place [dict get $cells $kind] [ongrid $c] [ongrid $yc] $orient
-        load bq_ota
-        set xt [expr {$c + $side * 0.73}]
-        set xb [expr {$c - $side * ($w / 2.0 + 0.67)}]
-        set yt [expr {$ch0 - [dict get $tracks $top] * $track_pitch}]
-        set yb [expr {$ch0 - [dict get $tracks $bot] * $track_pitch}]
-        vbar m4 $xt [expr {$yc + $w / 2.0 - 0.6}] $yt 0.3
-        via3 $xt $yt
-        via2 $xt $yt
-        vbar m4 $xb [expr {$yc + $w / 2.0 - 0.3}] $yb 0.24
-        via3 $xb $yb
-        via2 $xb $yb
-    }
-    channel_buses $xs $tracks $ch0 0
-    return [dict create ybot [expr {$yc - $wmax / 2.0 - 0.3}]]
-}
-
-# An n-well around a group of rows
-proc well {rows} {
-    set x0 1e9; set x1 -1e9; set y0 1e9; set y1 -1e9
-    foreach r $rows {
-        set x0 [expr {min($x0, [dict get $r xmin])}]; set x1 [expr {max($x1, [dict get $r xmax])}]
-        set y0 [expr {min($y0, [dict get $r ybot])}]; set y1 [expr {max($y1, [dict get $r ytop])}]
-    }
-    rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.2}] [expr {$x1 + 0.4}] [expr {$y1 + 0.2}]
-}
-
-#----------------------------------------------------------------
 msg "start"
 load bq_ota
+set tracks [dict create]
+set pieces {}
 array unset landings
 
-# Tail row: tail units with the tail-gate and NMOS-cascode-gate units at the centre
-set nt [expr {[lindex $size(tail) 3] / 2}]
-if {$nt % 2} { error "tail fingers must split in even halves" }
-set tail_cols_l [list vdd vdd]
-for {set k 0} {$k < $nt / 2} {incr k} { lappend tail_cols_l tail vdd }
-lappend tail_cols_l vbp
-set tail_cols_r [lreverse [lreplace $tail_cols_l end end vcn]]
-set tail_gates [concat vdd [repeat vbp $nt] vbp]
-set r_tail [row tail 0.0 vdd {vbp} {} [list \
-    [list tail $tail_gates $tail_cols_l top] \
-    [list tail [lreverse $tail_gates] $tail_cols_r top]]]
-
-# Input pair: two rows, ABBA over BAAB, dummies at the ends
-set np [expr {[lindex $size(pair) 3] / 2}]
-set pair_a [repeat {A B B A} [expr {2 * $np}]]
-set pair_b [lmap f $pair_a {expr {$f eq "A" ? "B" : "A"}}]
-set rows_pair {}
-set top [expr {[dict get $r_tail ybot] - 2.5}]
-foreach pat [list $pair_a $pair_b] idx {1 2} {
-    set gates [lmap f $pat {expr {$f eq "A" ? "inp" : "inn"}}]
-    set cols [shared_source_cols $pat {A foldn B foldp} tail]
-    lappend rows_pair [row pair$idx $top tail {inp} {inn} [list \
-        [list pair {tail} {tail tail} both] \
-        [list pair $gates $cols both] \
-        [list pair {tail} {tail tail} both]]]
-    set top [expr {[dict get [lindex $rows_pair end] ybot] - 0.6}]
+#---------------------------------------------------------------- CMFB switches and capacitors
+msg "switches"
+set yp -3.77
+set yn -10.255
+set channel {
+    sap_top san_top -5.3    sbp_top sbn_top -5.82   cmfb cmfb -6.34    cmfb_ref cmfb_ref -6.86
+    vcm vcm -7.38           outp outn -7.9          sap_bot san_bot -8.42
+    sbp_bot sbn_bot -8.94
 }
-set r_pair2 [lindex $rows_pair 1]
-
-# Loads on cmfb, with the CMFB reference load unit at the centre
-set nl [lindex $size(load) 3]
-set load_l [repeat {A B B A} $nl]
-set load_r [lreverse $load_l]
-set r_load [row load [expr {[dict get $r_pair2 ybot] - 2.5}] vdd {cmfb} {cmfb_ref} [list \
-    [list load {vdd} {vdd vdd} top] \
-    [list load [repeat cmfb $nl] [shared_source_cols $load_l {A loadp B loadn} vdd] top] \
-    [list load {cmfb_ref} {ref_mid vdd} bottom] \
-    [list load [repeat cmfb $nl] [shared_source_cols $load_r {A loadp B loadn} vdd] top] \
-    [list load {vdd} {vdd vdd} top]]]
-
-# PMOS cascodes in finger pairs, mirrored A B A | B A B, with the vcp and reference units at the centre
-set nc [expr {[lindex $size(pcasc) 3] / 2}]
-set casc_l [repeat {A B} $nc]
-set casc_r [lmap f [lreverse $casc_l] {expr {$f eq "A" ? "B" : "A"}}]
-set segs [list [list pcasc {vdd} {vdd vdd} top]]
-set casc_pair {
-    A {pcasc {vcp vcp} {loadp outp loadp} top}
-    B {pcasc {vcp vcp} {loadn outn loadn} top}
+set channel_trunks {cmfb cmfb cmfb_ref cmfb_ref outp outp outn outn}
+foreach {left right y} $channel {
+    foreach net [lsort -unique [list $left $right]] {
+        set reach [expr {[dict exists $channel_trunks $net] ? [dict get $channel_trunks $net] : ""}]
+        track s/$net $net $y $reach
+    }
 }
-foreach f $casc_l { lappend segs [dict get $casc_pair $f] }
-lappend segs {cpb {vcp} {vdd cp_top} top} {pcasc {vcp} {cp_top vcp} top} {pcasc {vcp} {ref_mid cmfb_ref} top}
-foreach f $casc_r { lappend segs [dict get $casc_pair $f] }
-lappend segs [list pcasc {vdd} {vdd vdd} top]
-set r_pcasc [row pcasc [expr {[dict get $r_load ybot] - 0.6}] vdd {vcp} {} $segs]
+foreach {net y} {p2b -2.9 p1b -3.42 p1 -10.585 p2 -11.105} { track s/$net $net $y {} }
 
-# NMOS cascodes with the cascode-gate generators between them
-set nn [lindex $size(ncasc) 3]
-set r_ncasc [row ncasc [expr {[dict get $r_pcasc ybot] - 1.5}] vss {vcn} {} [list \
-    {ncasc {vss} {vss vss} top} \
-    [list ncasc [repeat vcn $nn] [alternate foldp outp [expr {$nn + 1}]] top] \
-    {ncasc {vcn} {bias_mid ib} top} \
-    {ncasc {vcn} {cp_mid vcp} top} \
-    {cn {vcn} {vcn cn_mid} top} \
-    {cnb {vcn} {cn_mid vss} top} \
-    {ncasc {vcn} {cmfb_ref rn_mid} top} \
-    [list ncasc [repeat vcn $nn] [alternate foldn outn [expr {$nn + 1}]] top] \
-    {ncasc {vss} {vss vss} top}]]
-
-# Sinks interdigitated, bias sink units at the centre
-set ns [expr {[lindex $size(sink) 3] / 2}]
-set sink_l [repeat {A B B A} [expr {2 * $ns}]]
-set sink_r [lmap f [lreverse $sink_l] {expr {$f eq "A" ? "B" : "A"}}]
-set r_sink [row sink [expr {[dict get $r_ncasc ybot] - 0.6}] vss {ib} {} [list \
-    {sink {vss} {vss vss} top} \
-    [list sink [repeat ib [llength $sink_l]] [shared_source_cols $sink_l {A foldp B foldn} vss] top] \
-    {sink {ib ib} {vbp vss rn_mid} top} \
-    {sink {ib ib ib} {cp_mid vss bias_mid vss} top} \
-    [list sink [repeat ib [llength $sink_r]] [shared_source_cols $sink_r {A foldp B foldn} vss] top] \
-    {sink {vss} {vss vss} top}]]
-
-# CMFB switches, left half on the p side, right half mirrored
-set tg_left {
-    {p1 p1b sap_top cmfb}
-    {p2 p2b sap_top cmfb_ref}
-    {p1 p1b sap_bot outp}
-    {p2 p2b sap_bot vcm}
-    {p2 p2b sbp_top cmfb}
-    {p1 p1b sbp_top cmfb_ref}
-    {p2 p2b sbp_bot outp}
-    {p1 p1b sbp_bot vcm}
+# Transmission gates from the outside in: nmos gate, then the left and right nodes
+set gates_left {
+    p1 sap_top cmfb   p2 sap_top cmfb_ref   p1 sap_bot outp   p2 sap_bot vcm
+    p2 sbp_top cmfb   p1 sbp_top cmfb_ref   p2 sbp_bot outp   p1 sbp_bot vcm
 }
-set tg_right {}
-foreach tg [lreverse $tg_left] {
-    lassign $tg ng pg a b
-    set map {sap_top san_top sap_bot san_bot sbp_top sbn_top sbp_bot sbn_bot outp outn}
-    lappend tg_right [list $ng $pg [string map $map $b] [string map $map $a]]
+set side_map {sap_top san_top sap_bot san_bot sbp_top sbn_top sbp_bot sbn_bot outp outn}
+set k 0
+foreach {ng a b} $gates_left {
+    set xl [expr {-15.0 + 2.0 * $k}]
+    foreach {x na nb} [list $xl $a $b [expr {-$xl}] [string map $side_map $b] [string map $side_map $a]] {
+        device nfet_01v8_lvt 0.42 0.15 1 0 1 $x $yn
+        device pfet_01v8_lvt 0.42 0.35 1 1 0 $x $yp
+        foreach net [list $na $nb] sign {-1 1} {
+            set yt [touch s/$net [expr {$x + $sign * 0.27}]]
+            vbar m1 [expr {$x + $sign * 0.32}] [expr {$yp - 0.11}] $yt
+            vbar m1 [expr {$x + $sign * 0.22}] [expr {$yn + 0.11}] $yt
+            via1 [expr {$x + $sign * 0.32}] $yt
+            via1 [expr {$x + $sign * 0.22}] $yt
+        }
+        set pg ${ng}b
+        set ybus [touch s/$pg $x]
+        if {$ybus > $yp + 0.36} { vbar m1 $x [expr {$yp + 0.35}] $ybus 0.13 }
+        via1 $x $ybus
+        set ybus [touch s/$ng $x]
+        if {$ybus < $yn - 0.34} { vbar m1 $x [expr {$yn - 0.33}] $ybus 0.13 }
+        via1 $x $ybus
+    }
+    incr k
 }
-set r_sw [switches [expr {[dict get $r_sink ybot] - 1.5}] [concat $tg_left $tg_right]]
+tap n -16.0 16.0 -2.1 {vdd}
+tap p -15.2 15.2 -12.0 {vss}
+rect nwell -16.4 -4.8 16.4 -1.7
 
-# MIM units: outer dummy, bank a, bank b, two sense units, each half
-set r_cap [capacitors [expr {[dict get $r_sw ybot] - 0.5}] {
-    {dummy -1 vss vss} {bank -1 sap_top sap_bot} {bank -1 sbp_top sbp_bot}
-    {sense -1 cmfb outp} {sense -1 cmfb outp}
-    {sense 1 cmfb outn} {sense 1 cmfb outn}
-    {bank 1 sbn_top sbn_bot} {bank 1 san_top san_bot} {dummy 1 vss vss}
-}]
+# Shield the input pair from the clock buses above it with a wide vss plate
+# Keep the clock buses over 8 um from the pair's top gate bus. At 5.6 um, p2 coupled 5 aF to inp
+# and 1 aF to inn, which showed as a 0.07% settling error at ss_hot.
+rect m2 -16.0 -16.8 16.0 -13.3
+land vss -15.0
 
-# Wells: the pair in its own well on tail, the PMOS rows in vdd wells
+# MIM units: sense row above the switches, banks beside the nmos row, a dummy at each group end
+# Dummies have both plates on vcm, because a floating plate leaves a node that has no DC path.
+msg "capacitors"
+load bq_ota_mim
+sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 3.4 l 3.4}]
 load bq_ota
-well [list $r_tail]
-well $rows_pair
-well [list $r_load $r_pcasc]
-
-# Trunks on metal3
-msg "trunks"
-foreach net [lsort [array names landings]] {
-    set tx [trunk_x $net]
-    set ys {}
-    foreach l $landings($net) {
-        lassign $l y kind
-        lappend ys $y
-        if {$kind eq "m1"} {
-            via1 $tx $y
-            via2 $tx $y
+set units {
+    -29.05 1.5 vcm vcm   -22.6 1.5 cmfb outp   -16.15 1.5 cmfb outp   -9.7 1.5 cmfb outp
+    -3.25 1.5 cmfb outp
+    -18.0 -12.5 vcm vcm   -24.45 -12.5 sap_top sap_bot   -30.9 -12.5 sbp_top sbp_bot   -37.35 -12.5 vcm vcm
+}
+foreach {x y top bottom} $units {
+    foreach side {-1 1} {
+        set xc [expr {-$side * $x}]
+        box values [ongrid $xc]um [ongrid $y]um [ongrid $xc]um [ongrid $y]um
+        getcell bq_ota_mim {*}[expr {$side > 0 ? "h" : ""}] child 0 0
+        set xt [expr {$xc + $side * 0.73}]
+        set xb [expr {$xc - $side * 2.37}]
+        foreach xs [list $xt $xb] net [list $top $bottom] {
+            if {$side > 0} { set net [string map $side_map $net] }
+            set yt [touch s/$net $xs]
+            vbar m4 $xs $y $yt 0.15
+            via3 $xs $yt
+            via2 $xs $yt
         }
     }
-    set y0 [tcl::mathfunc::min {*}$ys]; set y1 [tcl::mathfunc::max {*}$ys]
-    vbar m3 $tx [expr {$y0 - 0.19}] [expr {$y1 + 0.19}] 0.19
-    spot $net m3 $tx [expr {($y0 + $y1) / 2.0}]
+}
+
+#---------------------------------------------------------------- input pair and PMOS cascodes
+msg "pair and cascodes"
+set ya -29.5
+set yb -51.0
+set pair_a {foldn foldn tail foldp tail foldn tail foldp tail foldn tail foldp tail foldn foldn}
+set pair_gates {- inp inn/b inn/b inp inp inn/b inn/b inp inp inn/b inn/b inp -}
+set casc_a {loadp loadp outp loadp outp outp}
+set casc_b {loadn loadn outn loadn outn outn}
+set casc_gates {- vcp vcp vcp -}
+foreach {line y} [list a $ya b $yb] {
+    if {$line eq "a"} {
+        set pair_cols $pair_a; set pg $pair_gates; set left $casc_a; set right [lreverse $casc_b]
+        foreach {net dy reach} {
+            foldn 1.04 foldn  tail 0 tail  foldp -1.04 foldp
+            loadp 3.12 loadp  loadn 3.12 loadn  outp -3.12 {outp outp_l}  outn -3.12 {outn outn_r}
+            cp_top 5.2 cp_top  cmfb_ref 5.2 {cmfb_ref cmfb_ref_r}  vcp -5.2 {vcp vcp_l}  ref_mid -5.2 ref_mid
+        } { track a/$net $net [expr {$y + $dy}] $reach }
+        track a/vcp/t vcp [expr {$y + 8.32}] {vcp vcp_l}
+    } else {
+        set pair_cols [string map {foldp foldn foldn foldp} $pair_a]
+        set pg [lmap g $pair_gates {string map {inn/b inp inp inn/b} $g}]
+        set left $casc_b; set right [lreverse $casc_a]
+        foreach {net dy reach} {
+            foldp 1.04 foldp  tail 0 tail  foldn -1.04 foldn
+            loadn 3.12 loadn  loadp 3.64 loadp  outn -3.12 outn  outp -3.64 outp
+        } { track b/$net $net [expr {$y + $dy}] $reach }
+        track b/vcp/b vcp [expr {$y - 8.32}] vcp
+        set casc_gates {-/b vcp/b vcp/b vcp/b -/b}
+    }
+    track $line/inp/t inp [expr {$y + 10.32}] inp
+    track $line/inn/b inn [expr {$y - 10.32}] inn
+    segment $line 0 $y pfet_01v8_lvt 20 1 $pg $pair_cols
+    segment $line -17.9 $y pfet_01v8_lvt 16 2 $casc_gates $left
+    segment $line 17.9 $y pfet_01v8_lvt 16 2 $casc_gates $right
+}
+
+# Cascode-gate diode and the CMFB reference cascode beside the cascodes
+segment a -25.7 $ya pfet_01v8_lvt 16 2 {vcp} {cp_top vcp}
+segment a 25.7 $ya pfet_01v8_lvt 16 2 {vcp} {ref_mid cmfb_ref}
+
+# Pair well on tail, with tap columns at its sides for latch-up distance
+# The cascode wells reach down into the vdd well of the tail and loads, which is how their taps
+# meet vdd, because the pair well leaves their strips no room for a metal path.
+tap n -9.95 9.95 [expr {$ya + 11.2}] {tail}
+tap n -9.95 9.95 [expr {$yb - 11.2}] {tail}
+foreach x {-9.75 9.75} { tap_column n $x [expr {$yb - 11.2}] [expr {$ya + 11.2}] }
+rect nwell -10.35 [expr {$yb - 11.8}] 10.35 [expr {$ya + 11.6}]
+foreach side {-1 1} {
+    set x0 [expr {$side * 11.65}]; set x1 [expr {$side * 27.5}]
+    foreach yt [list [expr {$ya + 9.2}] [expr {$ya - 10.75}] [expr {$yb - 9.0}]] {
+        tap n [expr {min($x0, $x1) + 0.4}] [expr {max($x0, $x1) - 0.4}] $yt {}
+    }
+    rect nwell [expr {min($x0, $x1)}] -64.4 [expr {max($x0, $x1)}] [expr {$ya + 9.6}]
+}
+
+#---------------------------------------------------------------- tail and loads
+msg "tail and loads"
+set yc -70.4
+set yd -82.0
+set tail_left {vdd vdd tail vdd tail vdd tail tail}
+set tail_gates {- vbp vbp vbp vbp vbp -}
+set load_c {loadp loadp vdd loadn vdd loadp vdd loadn loadn}
+set load_gates {- cmfb cmfb cmfb cmfb cmfb cmfb -}
+foreach {line y} [list c $yc d $yd] {
+    track $line/tail tail [expr {$y + 2.08}] tail
+    track $line/vbp/t vbp [expr {$y + 5.32}] vbp
+    track $line/cmfb/t cmfb [expr {$y + 4.32}] cmfb
+    if {$line eq "c"} {
+        set loads $load_c
+        track c/loadp loadp [expr {$y + 0.52}] loadp
+        track c/loadn loadn [expr {$y - 0.52}] loadn
+        track c/vbp vbp [expr {$y - 2.08}] vbp
+        track c/vcn vcn [expr {$y - 2.6}] {vcn_l vcn_r}
+    } else {
+        set loads [string map {loadp loadn loadn loadp} $load_c]
+        track d/loadn loadn [expr {$y + 0.52}] loadn
+        track d/loadp loadp [expr {$y - 0.52}] loadp
+        track d/cp_top cp_top [expr {$y - 2.08}] cp_top
+        track d/ref_mid ref_mid [expr {$y - 2.08}] ref_mid
+        track d/vss vss [expr {$y - 3.12}] vss
+    }
+    set ydrop [expr {$y - 5.7}]
+    segment $line 0 $y pfet_01v8_lvt 8 2 $load_gates $loads $ydrop
+    segment $line -18.1 $y pfet_01v8_lvt 10 2 $tail_gates $tail_left $ydrop
+    segment $line 18.1 $y pfet_01v8_lvt 10 2 $tail_gates [lreverse $tail_left] $ydrop
+}
+
+# Tail-gate diode, NMOS-cascode-gate source, cascode-gate trim and CMFB reference load
+segment c -28.2 $yc pfet_01v8_lvt 10 2 {vbp} {vdd vbp} [expr {$yc - 5.7}]
+segment c 28.2 $yc pfet_01v8_lvt 10 2 {vbp} {vcn vdd} [expr {$yc - 5.7}]
+track d/vcp/t vcp [expr {$yd - 1.26}] vcp_l
+segment d -28.2 [expr {$yd - 2.08}] pfet_01v8_lvt 1 1 {vcp} {vdd cp_top} [expr {$yd - 5.7}]
+track d/cmfb_ref/t cmfb_ref [expr {$yd + 4.32}] cmfb_ref_r
+segment d 28.2 $yd pfet_01v8_lvt 8 2 {cmfb_ref} {ref_mid vdd} [expr {$yd - 5.7}]
+
+# NMOS cascode-gate diode over its trim device, joined by a metal1 column
+track d/vcn vcn [expr {$yd + 6.0}] vcn_r
+track d/vcn/t vcn [expr {$yd + 7.775}] vcn_r
+track d/vcn/b vcn [expr {$yd - 3.795}] vcn_r
+segment d 33.0 [expr {$yd + 4.5}] nfet_01v8 6 3 {vcn} {vcn =cn_mid}
+segment d 36.19 [expr {$yd - 3.12}] nfet_01v8 0.8 2.8 {vcn/b} {=cn_mid vss}
+vbar m1 34.645 [expr {$yd + 1.5}] [expr {$yd - 2.85}]
+
+# Tie the substrate beside them to the vss track
+tap_column p 38.6 [expr {$yd - 3.9}] [expr {$yd + 7.9}]
+via1 38.6 [touch d/vss 38.6]
+
+foreach y [list [expr {$yc + 5.9}] [expr {$yc - 5.7}] [expr {$yd - 5.7}]] {
+    tap n -29.8 29.8 $y {vdd}
+}
+rect nwell -30.2 [expr {$yd - 6.1}] 30.2 [expr {$yc + 6.3}]
+
+#---------------------------------------------------------------- sinks and NMOS cascodes
+msg "sinks and cascodes"
+set rows {-91.7 -100.0 -108.3 -116.6}
+lassign $rows y1 y2 y3 y4
+set sink_a {vss vss foldp vss foldn vss foldn vss foldp vss vss}
+set sink_gates {- ib ib ib ib ib ib ib ib -}
+foreach y $rows line {s1 s2 s3 s4} {
+    track $line/ib/t ib [expr {$y + 3.275}] ib
+}
+foreach {line net dy reach} {
+    s1 foldp 0.52 foldp   s1 foldn -0.52 foldn
+    s2 foldn 0.52 foldn   s2 foldp -0.52 foldp   s2 cp_mid 1.56 {}   s2 bias_mid 2.08 {}
+    s3 foldp 0.52 foldp   s3 foldn -0.52 foldn   s3 vbp 1.56 vbp     s3 rn_mid 2.08 {}
+    s4 foldn 0.52 foldn   s4 foldp -0.52 foldp
+} { track $line/$net $net [expr {[set y[string index $line 1]] + $dy}] $reach }
+
+segment s1 0 $y1 nfet_01v8 6 4 $sink_gates $sink_a [expr {$y1 - 4.15}]
+segment s4 0 $y4 nfet_01v8 6 4 $sink_gates [string map {foldp foldn foldn foldp} $sink_a] [expr {$y4 - 4.15}]
+set g6 {- ib ib ib ib ib}
+segment s2 -13.45 $y2 nfet_01v8 6 4 $g6 {vss vss foldn vss foldp vss cp_mid} [expr {$y2 - 4.15}]
+segment s2 15.6 $y2 nfet_01v8 6 4 {ib ib ib ib ib ib -} {vss bias_mid vss foldp vss foldn vss vss} [expr {$y2 - 4.15}]
+segment s3 -13.45 $y3 nfet_01v8 6 4 $g6 {vss vss foldp vss foldn vss vbp} [expr {$y3 - 4.15}]
+segment s3 13.45 $y3 nfet_01v8 6 4 [lreverse $g6] {rn_mid vss foldn vss foldp vss vss} [expr {$y3 - 4.15}]
+
+# Cascode-gate units above, NMOS cascodes below, mirrored about the axis
+set yu -98.0
+set yl -114.5
+track nu/vcn/t vcn [expr {$yu + 9.275}] vcn_l
+track mu/vcn/t vcn [expr {$yu + 9.275}] vcn_r
+track nu/vcp vcp -92.5 vcp_l
+track mu/cmfb_ref cmfb_ref -92.5 cmfb_ref_r
+track nl/outp outp -110.5 outp_l
+track ml/outn outn -110.5 outn_r
+track nl/vcn/t vcn [expr {$yl + 6.275}] vcn_l
+track ml/vcn/t vcn [expr {$yl + 6.275}] vcn_r
+segment {nu s2} -31.0 $yu nfet_01v8 18 3 {vcn} {cp_mid vcp}
+segment {nu s2} -35.0 $yu nfet_01v8 18 3 {vcn} {bias_mid ib}
+segment {mu s3} 35.0 $yu nfet_01v8 18 3 {vcn} {rn_mid cmfb_ref}
+segment {nl s4} -34.2 $yl nfet_01v8 12 3 {vcn vcn vcn} {foldp outp foldp outp}
+segment {ml s4} 34.2 $yl nfet_01v8 12 3 {vcn vcn vcn} {outn foldn outn foldn}
+
+tap p -28.9 28.9 [expr {$y1 - 4.15}] {vss}
+foreach y [list [expr {$y3 - 4.15}] [expr {$y4 - 4.15}]] {
+    tap p -27.5 27.5 $y {vss}
+}
+tap p -28.9 31.0 [expr {$y2 - 4.15}] {vss}
+
+#---------------------------------------------------------------- wiring
+msg "tracks and trunks"
+draw_tracks
+check_pieces
+foreach name [lsort [array names landings]] {
+    set x [lindex $trunk($name) 1]
+    set ys $landings($name)
+
+    # Run a trunk over the length of its mirror image too, so that both meet the same neighbours
+    foreach other [array names landings] {
+        if {$other ne $name && abs([lindex $trunk($other) 1] + $x) < 0.01} {
+            lappend ys {*}$landings($other)
+        }
+    }
+    vbar m3 $x [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}] 0.19
 }
 
 # Port and probe labels
 msg "labels"
-foreach net {vdd vss inp inn outp outn ib vcm p1 p1b p2 p2b cmfb cmfb_ref} {
-    if {![info exists spots($net)]} { error "no metal to label $net" }
-    lassign $spots($net) layer x y
+foreach {net layer} {
+    vdd m3 vss m3 inp m3 inn m3 outp m3 outn m3 cmfb m3 cmfb_ref m3 foldp m3 foldn m3
+    loadp m3 loadn m3 tail m3 ib m3 vcm m2 p1 m2 p1b m2 p2 m2 p2b m2
+} {
+    if {$layer eq "m3"} {
+        set ys $landings($net)
+        set x [lindex $trunk($net) 1]
+        set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    } else {
+        set t [dict get $tracks s/$net]
+        set x [lindex [dict get $t xs] 0]
+        set y [dict get $t y]
+    }
     box values [ongrid [expr {$x - 0.1}]]um [ongrid [expr {$y - 0.1}]]um [ongrid [expr {$x + 0.1}]]um [ongrid [expr {$y + 0.1}]]um
-    set lname [dict get {m2 metal2 m3 metal3} $layer]
-    label $net c $lname
+    label $net c [dict get {m2 metal2 m3 metal3} $layer]
 }
 
 # Write the GDS
 select top cell
 lassign [box values] bx0 by0 bx1 by1
-msg [format "cell %.2f x %.2f um" [expr {($bx1 - $bx0) * 0.005}] [expr {($by1 - $by0) * 0.005}]]
+set width [expr {($bx1 - $bx0) * 0.005}]
+set height [expr {($by1 - $by0) * 0.005}]
+msg [format "cell %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
 file mkdir [file dirname $out_gds]
 gds write $out_gds
 msg "wrote $out_gds"

@@ -34,9 +34,13 @@ for (layer, datatype), (name, colour) in layers.items():
     props.dither_pattern = 5 if name in ("nwell", "met3", "met4", "capm") else 2
     view.insert_layer(view.end_layers(), props)
 view.set_config("background-color", "#ffffff")
+# Size the image to the cell's own aspect ratio
 if window:
-    view.zoom_box(db.DBox(*window))
+    box = db.DBox(*window)
 else:
-    view.zoom_fit()
-view.save_image(png, 1400, 760)
+    box = view.cellview(0).layout().top_cell().dbbox()
+height = 1000
+width = max(400, int(round(height * box.width() / box.height())))
+view.zoom_box(box.enlarged(2.0, 2.0))
+view.save_image(png, width, height)
 print(f"plot: wrote {png}")

@@ -2,8 +2,8 @@
 
 # ranges: clock, carrier, OTA bias, and the channel segments of the comparison
 set ranges {
-    fast {speed 1 fclk 4meg fc 200k ibias 12.5u period 250n t1 25u t3 60u tavg 5u}
-    slow {speed 0 fclk 500k fc 25k ibias 3.125u period 2u t1 200u t3 480u tavg 40u}
+    fast {speed 1 fclk 4meg fc 200k period 250n t1 25u t3 60u tavg 5u}
+    slow {speed 0 fclk 500k fc 25k period 2u t1 200u t3 480u tavg 40u}
 }
 
 # take the run folder, header and netlist that signoff gives a command bench
@@ -74,7 +74,8 @@ proc characterise {} {
         dict with setting {}
         file mkdir [file join $dir ota_$range]
         set path [deck [file join $dir ota_$range ota_$range.sp] "model OTA gains, $range range" \
-            ".param ibias=$ibias period=$period
+            ".param speed=$speed period=$period
+.include [file join $root benches ota_bias.inc]
 .include [file join $root benches ota_loops.inc]
 .include [file join $root model ota_gain.cir]"]
         puts "model: OTA gains, $range range"

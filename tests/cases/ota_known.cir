@@ -1,6 +1,22 @@
 * behavioural OTA with a known loop gain, for the loop measurement checks
 * gm scales with v(ib)/0.5 V and the CMFB gain with its cube, so a test can set either loop apart
-.param gm0=1m fp=100meg gcm=0.2m fcm=200meg ro=1e7
+.param gm0=1m fp=100meg gcm=0.2m fcm=200meg ro=1e7 ibias=12.5u
+
+* stand-ins for the bias cell and the kit's NMOS of the bias diodes
+.model nstand nmos level=1 vto=0.4 kp=100u
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 nf=1 as=0 ad=0 ps=0 pd=0
+M1 d g s b nstand w={w*nf*1u} l={l*1u}
+.ends sky130_fd_pr__nfet_01v8
+.subckt bias vdd vss speed ib_tia ib_ota1 ib_ota2 iz_mix vocm_tia vcm_in vcm_out
+Iot vdd ib_tia 10u
+Bo1 vdd ib_ota1 I = v(speed) > 0.9 ? ibias : ibias/4
+Bo2 vdd ib_ota2 I = v(speed) > 0.9 ? ibias : ibias/4
+Iz vdd iz_mix 10u
+Vt vocm_tia vss 1.0
+Vi vcm_in vss 0.55
+Vo vcm_out vss 0.9
+.ends bias
+
 .subckt bq_ota vdd vss inp inn outp outn ib vcm p1 p1b p2 p2b
 Rib ib vss 50k
 Ed d vss inp inn 1

@@ -25,8 +25,8 @@ set load2 [expr {(3.41 + 1.6*0.15/(1.6 + 0.15))*1e-12}]
 set sense 50e-15
 set cmload [expr {50e-15*100e-15/200e-15}]
 
-# output resistance with the switched CMFB bank, 1/(2 C fclk) a side at 35 fF and 4 MHz
-set rout [expr {1.0/(1.0/1e7 + 2*35e-15/250e-9)}]
+# output resistance with the switched CMFB bank, 1/(2 C fclk) a side at 25 fF and 4 MHz
+set rout [expr {1.0/(1.0/1e7 + 2*25e-15/250e-9)}]
 
 proc expected {scale1 scale2} {
     global gm gcm wp wcm beta1 beta2 load1 load2 sense cmload rout
@@ -43,8 +43,8 @@ proc loops {name extra params} {
     set out [open $case w]
     puts $out "* extra elements of case $name\n$extra"
     close $out
-    run [deck $name [list tests/cases/ota_known.cir benches/ota_loops.inc $case] benches/ota_loops_measure.inc \
-        "vdd=1.8 ibias=10u period=250n $params" "set tstop = 20u\nset tavg = 19u\nset tmax = 5n"]
+    run [deck $name [list tests/cases/ota_known.cir benches/ota_bias.inc benches/ota_loops.inc $case] benches/ota_loops_measure.inc \
+        "vdd=1.8 speed=1 ibias=10u period=250n $params" "set tstop = 20u\nset tavg = 19u\nset tmax = 5n"]
 }
 
 proc judge {name figures scale1 scale2} {

@@ -83,10 +83,11 @@ check vcm_out [within [front vcm_out] 0.9 1e-6] [front vcm_out]
 
 # OTA of known gain in the loop bench, both ranges
 puts "extract_test: behavioural OTA gains"
-foreach {range ibias period expected} {fast 12.5u 250n 70.342 slow 3.125u 2u 67.290} {
+foreach {range speed period expected} {fast 1 250n 72.396 slow 0 2u 67.959} {
     set path [write_deck ota_$range [list \
         ".include [file join $root tests cases ota_known.cir]" \
-        ".param vdd=1.8 ibias=$ibias period=$period" \
+        ".param vdd=1.8 speed=$speed period=$period" \
+        ".include [file join $root benches ota_bias.inc]" \
         ".include [file join $root benches ota_loops.inc]" \
         ".include [file join $root model ota_gain.cir]"]]
     set gains {}
@@ -108,7 +109,7 @@ puts "extract_test: biquad capacitors"
 set capacitors [extract::capacitors [file join $root cells bq.spice]]
 set unit [expr {2e-15*6.92*6.92}]
 set caps [extract::biquad $capacitors [dict create {6.92 6.92} $unit]]
-set expected [dict create C_G 2 C_A 1 C_C 1 C_E 23 C_D 16 C_B 16]
+set expected [dict create C_G 2 C_A 1 C_C 1 C_E 22 C_D 16 C_B 16]
 set ok 1
 foreach {role units} $expected {
     if {![within [dict get $caps $role] [expr {$units*$unit}] 1e-9]} { set ok 0 }

@@ -20,7 +20,7 @@ foreach tag {FAST SLOW} {
     dict set ideal OTA1_A0_$tag 1e9
     dict set ideal OTA2_A0_$tag 1e9
 }
-set ideal [dict merge $ideal {C_G 2.0 C_A 1.0 C_C 1.0 C_E 23.0 C_D 16.0 C_B 16.0 C_X1 0.0 C_X2 0.0 VCM_OUT 0.9}]
+set ideal [dict merge $ideal {C_G 2.0 C_A 1.0 C_C 1.0 C_E 22.0 C_D 16.0 C_B 16.0 C_X1 0.0 C_X2 0.0 VCM_OUT 0.9}]
 
 proc build_case {name parameters} {
     global base

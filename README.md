@@ -124,10 +124,15 @@ slow transistors and low passives (95 kHz against 100 kHz).
 
 ## Using it
 
-You need the `signoff` command, ngspice 45, Magic 8.3, tclsh 8.6 and make, and the SKY130 PDK
-under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line says the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`.
+You need the `signoff` command, ngspice 45, Magic 8.3 and the SKY130 PDK under `$PDK_ROOT`, which
+no package brings. `.ci/run` installs the rest from Debian's packages when it is missing: make,
+tclsh 8.6 (`tcl`), tcllib (csv and json for the scripts) and Icarus Verilog 13 (`iverilog`, for the
+model). The plot targets install `gnuplot-nox` when gnuplot is missing. `signoff` is the
+project's sign-off: its last line says the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in `signoff/pending`.
+
+To run the channel at tt in both ranges and print its conversion gains, run `make`. To run the
+tests and the whole sign-off as CI does, run `make test`.
 
 | command | what it does |
 |---|---|

@@ -72,7 +72,7 @@ alone, because ngspice has no periodic noise analysis and its devices are silent
 
 ### Gain over amplitude
 
-Model at tt (`make sweep`, the sweep bench of `signoff/datasheet.toml`, on the circuits of
+Model at tt (`make sweep`, the sweep bench of `doc/datasheet.toml`, on the circuits of
 256bb1b):
 
 | amplitude (uA) | 0.5 | 1 | 2 | 3 | 4 | 5 |

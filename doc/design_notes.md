@@ -55,6 +55,16 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
 - The first R_s of 61 kohm gave a loaded G_mix of -1.5 dB. The lvt pair's gm at 10 uA was lower
   than the 2/gm = 10 kohm estimate. R_s was shortened, and set again when the pair was widened.
 
+- With the conducting quad devices added to the headroom row, XM3 read -33.4 mV (fast) and
+  -16.7 mV (slow) at ss_hot, and the tails (W/L 2, V_DSAT about 0.2 V) 12.8 mV. A wider lvt quad
+  made it worse (-63 mV), because the conducting device's drain sits about 0.6 V below its gate at
+  the peak, so its margin is set by V_T and body effect, not by overdrive. The quad is standard
+  V_T, and the tails are W/L 16 at L 1, since the quad commutates tail mismatch to fc.
+- A standard-V_T quad at 4/0.5 pulled the pair drains down and left the pair 15.9 mV at ss_cold
+  (fast). The quad is 16/0.2, whose lower V_GS lifts the pair drains again. L 0.15 lost V_T to
+  short-channel roll-off (19 mV on the quad) and L 1 left the quad 32 mV. Every mixer device now
+  keeps at least 68 mV.
+
 ## Clock generator
 
 - The first non-overlap was 2.5 ns at tt, below the 3 ns floor, and the advance was 1.0 ns at
@@ -88,6 +98,14 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   switches stay standard, because they sit at VCM_IN where the NMOS has ample overdrive, and
   their leakage reaches the virtual grounds.
 
+- With 23 units of C_e the E-circuit's poles sit at Q = 0.68 and f0 = fclk/98, which the single
+  tone of the first response bench read as -3.20 dB at fclk/100 and passed. C_e is 22 units
+  (Q = 0.711), and the response bench fits f0 and Q from DC and four tones.
+- KLU ran the four-tone response bench about a quarter faster, but at ff_hot it left a wander of
+  about 0.5 mV on the held outputs within each phase. The 80 kHz gain read 0.453 against 0.501 and
+  the fit missed its points by 2% rms, so the bench refused to print. The bench keeps the default
+  solver.
+
 ## Biquad OTA
 
 - An ideal 10 uA bias source in a power-up transient pushed `ib` far above vdd and stopped the
@@ -108,13 +126,30 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   resistance, the bias is 12.5 uA (3.1 uA slow) for gm, and the bank units are 35 fF. That gives
   61.2 dB at ss_hot with the bank in the bench.
 - A 25 fF bank gave 62.4 dB at ss_hot but raised the biquad settling error at ss_cold from 0.02%
-  to 0.09%, so the bank stays at 35 fF (0.022%).
+  to 0.09%, so the bank was kept at 35 fF (0.022%) until the redesign below.
 - The first cut of the offset repair made the loads W 4 L 4 a finger for a higher overdrive.
   Their V_SD,sat of 0.37 V at tt left them in triode under the cascode bias set for 0.3 V, and the
   gain fell to 55.6 dB at ss_hot. The loads are W 8 L 2 a finger (V_SD,sat 0.21 V), the sinks
   L 6, and the input pair is doubled to 240 um2 a side. From the kit's V_T mismatch coefficients
   that takes the first OTA's sigma(V_os) from about 2.3 mV to 1.4 mV. The 100-sample run at
   ss_cold then gave a 3 sigma of 10.4 mV (fast) and 11.9 mV (slow) at the output.
+- Fed from the bias cell instead of ideal sources, the fast OTA read 61.3 dB at ss_hot and only
+  55.1 dB at the ff, 1.62 V, 125 C crossing, where the constant-gm bias runs 1.5 times its typical
+  current and the PMOS cascodes sat 15 mV from triode. With the switched bank load (3.6 Mohm a side
+  at 35 fF) the bank alone capped the gain near 68 dB at ss_hot. The redesign widens the PMOS
+  cascodes (6 units of 16 x 2), makes the sinks 6 x 4 a unit (W/L 24, 0.26 V of V_DSAT at that
+  crossing instead of 0.38 V), makes the NMOS cascodes L 3, and cuts the bank to one 25 fF unit.
+  The gain is then 64.4 dB at ss_cold and ss_hot on the schematic, and 60.6 dB at the crossing.
+- Eight load units instead of six left the CMFB reference branch, one load unit at the current of
+  one sink unit, at another current density from the loads. The SC CMFB copies that V_SG error
+  into the output common mode, which moved by about 75 mV. The loads stay six units.
+- With wider loads (144 um2 a side) and a 20 fF bank, the biquad settling error at ss_cold rose
+  to 0.27%. The output common mode was still 250 mV low when the step came 5 us after power-up,
+  because each bank refresh moves the CMFB node by only Cbank/(Cbank + Csense + load gate), about
+  3% a half period. The loads went back to 96 um2 a side and the bank to 25 fF (0.033%).
+- Gating half of each load from `cmfb_ref` halved the CMFB node's capacitance, but it also halved
+  the CMFB gain, and the output common mode missed VCM_OUT by 87 to 110 mV at ff_hot in the slow
+  range. Every load finger stays on `cmfb`.
 
 ## Model
 
@@ -175,3 +210,5 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   window from 110 us to 160 us.
 - The sum-frequency projection leaked baseband at the window edges and read -62 dB for a -60 dB
   term. The mean is removed before the projection.
+- The first headroom measurement with the quad counted only devices above 1 uA and dropped XM4,
+  which carried 0.89 uA at the ff, 1.98 V, 125 C, high R and C crossing. The threshold is 0.1 uA.
