@@ -50,6 +50,19 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   photocurrent, so the controlled sources had to carry all of it. Six units balance it at 5 uA in
   the slow range.
 
+- With the mixer repaired, the TIA set the least margin of the headroom row: 24.6 mV (XMCp, ss_cold,
+  slow) and 29.8 mV (XMPCP, ss_hot, fast). Doubling every NMOS mirror, the folding sources, the
+  cascodes and their replicas took the folding sources to 122 mV but left XMPCP 19 mV, because
+  only 0.39 V stays above outp at ss_hot and the wider replicas raised the folding V_SD. XMPCA is
+  wider (W 9) to hand that voltage back to the cascode, and more of the folding current comes from
+  the fixed sources (8 units).
+- Controlled folding sources of W 135 met 53 mV everywhere but took the TIA common-mode margin to
+  44.8 deg at ff_hot (slow), since the cmctl node's capacitance tripled. They are W 90, and the
+  common-mode amplifier runs at twice its current and width, which gives 60.7 deg there and keeps
+  every TIA device at least 55.7 mV.
+- A headroom deck run by ngspice without the project's `.spiceinit` (`ngbehavior=hsa`) read
+  XMPCP 15.7 mV against 29.8 mV under `signoff`. Hand-made decks must carry that file.
+
 ## Mixer
 
 - The first R_s of 61 kohm gave a loaded G_mix of -1.5 dB. The lvt pair's gm at 10 uA was lower
