@@ -35,92 +35,120 @@ capacitor set serves both ranges.
 ## Results
 
 The figures below come from the whole `signoff run` of `make test` in a fresh clone of commit
-1b2b1f0, run by `.ci/run` over tt, ss_cold, ss_hot, ff_cold and ff_hot, whose table is left in
-`build/signoff/gophase/spec/table.md`. `bq_ota` is the drawn layout, extracted by Magic with its
-fingers merged back (capacitance only), in every bench that holds it. The other blocks are
-schematics with estimated wire loads. Rows not met yet are listed in `signoff/pending`.
+00e0a7f, run by `.ci/run` over tt, ss_cold, ss_hot, ff_cold and ff_hot (SIGNOFF PASS for
+`signoff/gophase.toml`, 40 of 40 rows, faults 2 of 2, and for `signoff/bq_ota.toml`), whose table
+is left in `build/signoff/gophase/spec/table.md`. `bq_ota` is the drawn layout, extracted by Magic
+with its fingers merged back (capacitance only), in every bench that holds it. The other blocks
+are schematics with estimated wire loads. Rows not met yet are listed in `signoff/pending`.
 
 | row | limit | tt, fast / slow | worst over corners | bench |
 |---|---|---|---|---|
-| conversion gain, 0.5 and 5 uA | 95.5 to 96.5 dBOhm at tt, 93.5 to 98.5 at every corner | 95.85 to 96.07 / 95.69 to 95.94 | 94.69 (fast, ff_cold) and 94.36 (slow, ff_hot) to 97.18 (fast) | channel_fast, channel_slow |
-| sum-frequency term | at most -30 dB | -58.9 / -45.1 | -44.3 (slow, ff_cold) | channel_fast, channel_slow |
-| dark offset, mean +- 3 sigma of 10 samples | within +-25 mV | | 9.09 fast, 10.60 slow (ss_cold) | channel_dark_fast, channel_dark_slow |
-| dark output without mismatch | within +-1 mV at tt | -0.003 / -0.004 mV | | dark_nominal_fast, dark_nominal_slow |
-| supply current | at most 1.2 mA fast, 0.35 mA slow (stretch), at tt | 0.803 / 0.250 mA | | channel_fast, channel_slow |
-| TIA input noise at the carrier, from .noise | at most 1.5 pA/rtHz (stretch), at tt | 0.87 / 1.11 | | tia_noise |
-| biquad OTA DC gain, with the CMFB bank load | at least 60 dB | 65.4 / 67.8 | 61.2 fast (ss_hot), 67.2 slow (ss_cold) | ota_fast, ota_slow |
-| biquad OTA differential PM, worse loop | at least 55 deg | 77.5 / 76.9 | 76.2 fast (ff_cold), 74.4 slow (ff_hot) | ota_fast, ota_slow |
-| biquad OTA common-mode PM, worse loop | at least 45 deg | 82.2 / 85.6 | 79.1 (fast, ss_cold) | ota_fast, ota_slow |
-| biquad settling error, largest update | at most 0.1% | 0.007% | 0.019% (ss_hot) | bq_settle |
-| TIA differential PM | at least 45 deg | 80.9 / 80.8 | 79.6 (fast, ff_hot) | tia_fast, tia_slow |
-| TIA common-mode PM | at least 45 deg | 66.7 / 66.8 | 58.0 (slow, ff_hot) | tia_fast, tia_slow |
+| conversion gain, 0.5 and 5 uA | 95.5 to 96.5 dBOhm at tt, 93.5 to 98.5 at every corner | 95.93 to 96.16 / 95.76 to 96.05 | 94.79 (fast, ff_cold) and 94.38 (slow, ff_hot) to 97.25 (fast, ss_hot) | channel_fast, channel_slow |
+| sum-frequency term | at most -30 dB | -59.2 / -45.1 | -44.3 (slow, ff_cold) | channel_fast, channel_slow |
+| dark offset, mean +- 3 sigma of 10 samples | within +-25 mV | -10.8 to 14.4 / -11.8 to 15.6 mV | 14.9 fast, 16.4 slow (ss_cold) | channel_dark_fast, channel_dark_slow |
+| dark output without mismatch | within +-1 mV at tt | 0.001 / -0.006 mV | | dark_nominal_fast, dark_nominal_slow |
+| supply current | at most 1.2 mA fast, 0.35 mA slow (stretch), at tt | 0.816 / 0.254 mA | | channel_fast, channel_slow |
+| TIA input noise at the carrier, an estimate from `.noise` of the TIA alone | at most 1.5 pA/rtHz (stretch), at tt | 0.86 / 1.02 | | tia_noise |
+| biquad OTA DC gain, bias cell and CMFB bank load | at least 60 dB, and the project's 63 dB | 66.7 / 67.4 | 64.7 fast (ss_hot), 63.6 slow (ss_cold) | ota_fast, ota_slow |
+| biquad OTA differential PM, worse loop | at least 55 deg | 71.9 / 72.2 | 70.4 fast, 69.3 slow (ff_hot) | ota_fast, ota_slow |
+| biquad OTA common-mode PM, worse loop | at least 45 deg | 87.9 / 89.7 | 86.9 (fast, ss_hot) | ota_fast, ota_slow |
+| biquad settling error, largest update of V1 and of the output | at most 0.1% | 0.003% | 0.066% (ss_cold, V1) | bq_settle |
+| biquad Q and clock over f0, fitted | Q 0.686 to 0.728, fclk/f0 97 to 103 | 0.710, 98.14 | Q 0.709 to 0.710, fclk/f0 98.09 to 98.16 | bq_response |
+| biquad DC gain | 1.9 to 2.1 | 1.997 | 1.996 (ss_hot) | bq_response |
+| TIA differential PM | at least 45 deg | 76.9 / 76.1 | 75.0 (slow, ff_hot) | tia_fast, tia_slow |
+| TIA common-mode PM | at least 45 deg | 75.1 / 71.7 | 60.7 (slow, ff_hot) | tia_fast, tia_slow |
 | bias start-up, 1 us and 1 ms ramps | at most 20 us | 0.31 and 0 | 0.53 (ss_cold) | bias_start |
-| least saturation margin at the 10 uA peak | at least 0 mV | 60.6 / 47.6 | 12.8 (slow, ss_hot) | headroom |
+| least saturation margin at the 10 uA peak, `ref` high and low | at least 50 mV | 109.0 / 67.6 | 55.8 (fast, ss_hot, TIA XMPCP) | headroom |
+| model minus transistors at 5 uA | within +-0.5 dB | 0.012 / 0.000 | -0.013 (slow, ss_hot) | model |
 
 The project's own rows check the plan review's cases on the blocks alone. Over the corners the
-mixer load pole lies between 52 and 94 kHz (at most 100 kHz), the biquad DC gain between 1.995
-and 1.997 with its response at fclk/100 3.20 to 3.21 dB below DC, and the clock non-overlap
-between 3.7 and 9.0 ns with a 1.2 to 2.8 ns advance.
+mixer load pole lies between 52 and 94 kHz (at most 100 kHz), and the clock non-overlap between
+3.7 and 9.0 ns with a 1.2 to 2.8 ns advance. The 10-sample offset grew from 9.1 mV (fast) and
+10.6 mV (slow) at the release before, with the wider biquad OTA sinks and the new TIA and mixer.
 
 ### Offset over 100 samples
 
-`make offset-100` runs both dark benches with 100 mismatch samples at ss_cold. It was run once,
-on the schematics, with the biquad OTA and bias of commit 46bcca8 (the drawn OTA has the same
-devices) and with the TIA and clock generator as they stood before their later repairs. It was
-not run again on the final netlists. It took 155 CPU-minutes.
+`make offset-100` runs both dark benches with 100 mismatch samples at ss_cold, the worst corner
+of the 10-sample rows, through `signoff sim signoff/gophase.toml channel_dark_fast
+channel_dark_slow --corner ss_cold --samples 100`. It was run once on commit 00e0a7f (the
+netlists of this release, with the extracted `bq_ota`) and took 168 CPU-minutes.
 
 | range | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
-| fast | -0.20 mV | 3.40 mV | -10.40 mV | 10.00 mV |
-| slow | -0.12 mV | 3.92 mV | -11.89 mV | 11.65 mV |
+| fast | 0.52 mV | 3.49 mV | -9.95 mV | 10.99 mV |
+| slow | 0.51 mV | 3.90 mV | -11.19 mV | 12.21 mV |
 
 The design aims at a 3 sigma of at most 15 mV over these 100 samples, so that a 10-sample mean
 +- 3 sigma stays under 25 mV with good odds.
 
 ### Drawn biquad OTA
 
-`layout/bq_ota.tcl` draws `bq_ota` with the kit's Magic device generators, and `make layout`
-writes `build/gds/bq_ota.gds`. The input pair is a common centroid in two rows (ABBA over BAAB)
-in its own n-well tied to `tail`, the sinks, loads and cascodes are interdigitated with dummies
-at every row end, the CMFB capacitors sit in one row with end dummies, and the two halves are
-mirrored about one vertical axis. The cell is 250.2 x 130.9 um (`bq_ota.area_um2` = 32789).
-`signoff/bq_ota.toml` passes DRC (the KLayout deck and Magic), LVS, and the OTA gain row on
-Magic's own extraction at all five corners (SIGNOFF PASS in the run above).
+`layout/bq_ota.tcl` draws `bq_ota` with the kit's Magic device generators from explicit tables of
+rows, finger orders, x positions and tracks, and `make layout` writes `build/gds/bq_ota.gds`. The
+input pair is a common centroid in two rows (ABBA over BAAB), each row one diffusion with a
+tied-off dummy finger at each end, in its own n-well tied to `tail`. The sinks and their bias
+units fill four short common-centroid rows, the tail and the loads share two rows with dummies at
+both ends, the PMOS cascodes flank the pair, and the twelve CMFB capacitors are one 25 fF MIM unit
+with a dummy at each group end and their switches beneath. The two halves are mirrored about one
+vertical axis, with a vss track between the p and n trunks. The cell is 79.96 x 124.5 um
+(`bq_ota.area_um2` = 9953, aspect 1.56). `signoff/bq_ota.toml` passes DRC (the KLayout deck and
+Magic), LVS, and the OTA gain row on Magic's own extraction at all five corners, with the OTA
+biased from sources at the bias cell's typical levels because that configuration holds no other
+block.
 
 ![bq_ota layout](doc/bq_ota_layout.png)
 
-Magic writes each finger as its own device (166 MOSFETs against 58), which made the benches that
-hold the biquad 2.3 to 2.8 times slower. `make extract` therefore runs `signoff extract` and then
-`layout/merge_fingers.tcl`, which folds the fingers back into nf devices with their summed width
-and junctions, drops the 16 shorted dummies and keeps all 326 extracted capacitors.
+`make layout-symmetry` prints the extracted capacitance of each p/n pair of nets, summed over
+every extracted capacitor on the net, and fails beyond 3%. On the committed layout:
+
+| pair | p (fF) | n (fF) | difference |
+|---|---|---|---|
+| outp, outn | 72.38 | 72.40 | 0.03% |
+| foldp, foldn | 96.79 | 96.89 | 0.10% |
+| loadp, loadn | 52.30 | 52.04 | 0.50% |
+| inp, inn | 56.99 | 56.90 | 0.15% |
+
+Some parts depart from the plan's table. The PMOS cascodes are three-finger segments, A-B over
+B-A, beside the pair rather than finger-level ABBA, the pair's end dummies are tied to the
+neighbouring drain rather than to `tail`, and the NMOS cascode-gate units are not fully mirrored
+(XMBC and XMCPC on the left, XMRNC, XMCN and XMCNB on the right). The script is about 500 lines.
+
+Magic writes each finger as its own device (186 MOSFET fingers and 18 MIM units against 58
+MOSFETs and 12 capacitors), which makes the benches that hold the biquad much slower.
+`make extract` therefore runs `signoff extract` and then `layout/merge_fingers.tcl`, which folds
+the fingers back into nf devices with their summed width and junctions, drops the 38 shorted
+dummies (32 MOSFETs and 6 MIM units) and keeps all 346 extracted capacitors.
 `signoff/gophase.toml` reads that netlist.
 
 ### Crossings
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
-ranges, from `crossings/crossings.toml`, outside CI. The table is from its run on commit 1b2b1f0
-(SIGNOFF PASS, 20 CPU-minutes). Every row holds at every crossing.
+ranges, from `crossings/crossings.toml`, outside CI. The table is from its run on commit 00e0a7f
+with the extracted `bq_ota` (12 CPU-minutes). It ends SIGNOFF OPEN: every row holds at every
+crossing except the project's 63 dB aim for the fast OTA at ff, 1.62 V and 125 C (62.1 dB, the
+60 dB row holds), which is listed in `signoff/pending` with its attempts.
 
 | row | unit | ss, 1.62 V, -40 C, typical R and C | ff, 1.62 V, 125 C, low R and C | ss, 1.62 V, -40 C, low R and C | ff, 1.98 V, 125 C, high R and C |
 |---|---|---|---|---|---|
 | bias start-up, 1 us and 1 ms ramps | us | 0.53, 0 | 0.33, 0 | 0.48, 0 | 0.18, 0 |
-| TIA differential PM, fast / slow | deg | 82.3 / 81.2 | 79.9 / 79.8 | 82.2 / 80.9 | 80.2 / 80.9 |
-| TIA common-mode PM, fast / slow | deg | 70.1 / 70.3 | 62.6 / 59.3 | 69.0 / 69.1 | 61.9 / 61.1 |
-| mixer pole | kHz | 72.2 | 86.2 | 95.0 | 51.8 |
-| OTA DC gain, fast / slow | dB | 66.3 / 67.2 | 60.5 / 66.5 | 66.3 / 67.2 | 63.9 / 68.0 |
-| OTA differential PM, fast / slow | deg | 78.0 / 78.7 | 77.5 / 75.0 | 77.8 / 78.5 | 77.2 / 74.8 |
-| OTA common-mode PM, fast / slow | deg | 80.7 / 84.8 | 84.2 / 85.6 | 82.4 / 85.7 | 81.3 / 84.3 |
+| TIA differential PM, fast / slow | deg | 78.3 / 76.1 | 75.9 / 74.9 | 78.3 / 75.7 | 76.0 / 76.1 |
+| TIA common-mode PM, fast / slow | deg | 77.2 / 74.2 | 63.5 / 62.2 | 76.5 / 73.1 | 62.7 / 69.9 |
+| mixer pole | kHz | 72.2 | 86.2 | 94.9 | 51.8 |
+| OTA DC gain, fast / slow | dB | 66.2 / 64.5 | 62.1 / 67.5 | 67.2 / 65.7 | 66.3 / 67.3 |
+| OTA differential PM, fast / slow | deg | 72.6 / 74.4 | 71.5 / 70.0 | 71.9 / 73.9 | 71.4 / 68.8 |
+| OTA common-mode PM, fast / slow | deg | 88.3 / 90.2 | 88.6 / 89.5 | 89.1 / 90.3 | 86.9 / 89.3 |
 | clock non-overlap | ns | 8.20 | 7.01 | 8.20 | 4.96 |
 | clock advance | ns | 2.82 | 2.10 | 2.82 | 1.40 |
-| biquad DC gain | V/V | 1.996 | 1.996 | 1.997 | 1.995 |
-| biquad response at fclk/100 | dB | -3.20 | -3.23 | -3.20 | -3.20 |
-| saturation margin at the 10 uA peak, slow / fast | mV | 27.6 / 38.0 | 11.0 / 35.1 | 30.8 / 39.5 | 8.1 / 37.2 |
-| conversion gain, fast, 0.5 and 5 uA | dBOhm | | 95.00, 94.79 | | |
-| sum-frequency term, fast | dB | | -57.2 | | |
-| supply current, fast | mA | | 1.13 | | |
+| biquad DC gain | V/V | 1.997 | 1.996 | 1.997 | 1.996 |
+| biquad Q, fclk/f0 | | 0.710, 98.14 | 0.709, 98.18 | 0.710, 98.11 | 0.710, 98.10 |
+| saturation margin at the 10 uA peak, slow / fast | mV | 61.6 / 76.6 | 60.0 / 55.7 | 65.7 / 79.0 | 58.8 / 78.2 |
+| conversion gain, fast, 0.5 and 5 uA | dBOhm | | 95.07, 94.84 | | |
+| sum-frequency term, fast | dB | | -57.3 | | |
+| supply current, fast | mA | | 1.15 | | |
 
-The thinnest margins are the OTA gain at ff, 1.62 V and 125 C (0.5 dB) and the mixer pole with
-slow transistors and low passives (95 kHz against 100 kHz).
+The thinnest margins are the fast OTA's gain at ff, 1.62 V and 125 C, where the constant-gm bias
+runs 1.5 times its typical current, and the mixer pole with slow transistors and low passives
+(95 kHz against 100 kHz).
 
 ## Using it
 
@@ -137,11 +165,11 @@ tests and the whole sign-off as CI does, run `make test`.
 | command | what it does |
 |---|---|
 | `make` | runs the whole channel at tt in both ranges and prints the conversion gains |
-| `make test` | runs the measurement tests, draws and extracts `bq_ota`, then `signoff run` on `signoff/gophase.toml` and `signoff/bq_ota.toml`, and prints `signoff/pending` |
+| `make test` | runs the measurement tests, draws and extracts `bq_ota`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make layout` | draws `bq_ota` in Magic into `build/gds/bq_ota.gds` |
 | `make extract` | extracts the drawn `bq_ota` and merges its fingers into `build/merged/bq_ota.spice` |
 | `make layout-plot` | redraws `doc/bq_ota_layout.png` with KLayout (`$PYTHON_EXE`) |
-| `make offset-100` | runs the dark benches with 100 mismatch samples at ss_cold (about 155 CPU-minutes) |
+| `make offset-100` | runs the dark benches with 100 mismatch samples at ss_cold |
 | `make crossings` | runs the block benches at the crossings of the specification's ranges |
 
 `make test` is what CI runs, through `.ci/run`. To run one bench at one corner while you design,
@@ -154,15 +182,16 @@ area. The real-number SystemVerilog model (`model/`, one module a block, run in 
 takes its parameters at each corner from block runs in the `model` bench: the TIA and mixer
 transfers from a 0 to 10 uA photocurrent sweep, the mixer's loaded gain and pole from a 5 uA step
 into its clocked C_g branch (`bq_gin`), each OTA's gain from the loop bench with its CMFB bank
-load, and the biquad capacitors from `cells/bq.spice` with the MIM values at the corner. In the CI
-run of commit 256bb1b it matched the transistors' 5 uA gain within 0.016 dB at every corner in
+load and the bias cell, and the biquad capacitors from `cells/bq.spice` with the MIM values at the corner. In the CI
+run of commit 00e0a7f it matched the transistors' 5 uA gain within 0.013 dB at every corner in
 both ranges. `make sweep` runs the carrier-offset sweep on the model.
 
 The planted faults are a start-up injector left on a stray net
 (`tests/faults/startup_injector_open.patch`, caught by `bias_startup`), mixer loads typed 124 um
 long in place of 214 um (`tests/faults/mixer_load_length.patch`, caught by the model's own gain
-row `model_conv_gain_fast_tt`), and an input-pair finger wired to the other input
-(`tests/faults/pair_finger_swapped.patch`, caught by LVS). gophase has no logic, so it has no
+row `model_conv_gain_fast_tt`), and the last active input-pair finger typed on `inn` in the
+layout script's gate table where it belongs on `inp` (`tests/faults/pair_finger_swapped.patch`,
+caught by LVS). gophase has no logic, so it has no
 logic fault, no Icarus reset test and no OpenROAD flow.
 
 | command | what it does (outside CI) |
@@ -171,6 +200,7 @@ logic fault, no Icarus reset test and no OpenROAD flow.
 | `make waveform` | the 5 uA output waveform at tt in both ranges |
 | `make plots` | the datasheet plots (installs gnuplot-nox when it is missing) |
 | `make area` | the area estimate from device areas and the drawn `bq_ota` |
+| `make layout-symmetry` | the extracted capacitance of each p/n pair of `bq_ota`'s nets, failing beyond 3% |
 
 ## Files
 
@@ -179,10 +209,10 @@ logic fault, no Icarus reset test and no OpenROAD flow.
 | cells | one subcircuit a block: `bias`, `tia`, `mixer`, `bq_ota`, `clkgen` (leaf cells), and `bq`, `gophase` |
 | benches | ngspice testbenches, and their measurement includes |
 | signoff | the configurations (`gophase`, `bq_ota`), the copy of the locked limits, `pending` |
-| layout | the `bq_ota` layout script, the finger merge and the layout plot |
+| layout | the `bq_ota` layout script, the finger merge, the symmetry check and the layout plot |
 | crossings | the configuration of the crossings run and its table script |
-| tests | measurement checks (`measure`), the finger-merge check (`layout`), their known-answer inputs (`cases`), planted faults (`faults`) |
-| doc | design review, design notes, the layout plot |
+| tests | measurement checks (`measure`), the finger-merge and symmetry checks (`layout`), the model, area, plot and table checks, their known-answer inputs (`cases`), planted faults (`faults`) |
+| doc | datasheet and its configuration (`datasheet.toml`, the waveform and sweep runs), design review, design notes, plots |
 
 ## Run time
 

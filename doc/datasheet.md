@@ -3,27 +3,40 @@
 gophase is a heterodyne (lock-in) demodulation channel for a pixel or a column of an optical
 sensor, in SKY130 on 1.8 V devices. A photocurrent tone on `pd` is converted by a fully
 differential TIA, multiplied by the reference in a Gilbert mixer, and filtered by a fully
-differential Fleischer-Laker switched-capacitor biquad (f0 = fclk/100, Q = 0.7, DC gain 2). The
+differential Fleischer-Laker switched-capacitor biquad (f0 = fclk/98.1, Q = 0.710, DC gain 2). The
 output is a differential baseband voltage, held over each clock period. The `speed` pin selects a
 fast range (200 kHz carrier, 4 MHz clock) or a slow range (25 kHz carrier, 500 kHz clock).
 
 Each figure below names its run and its source. "CI" is the whole `signoff run` of `.ci/run` in a
-fresh clone of commit 256bb1b (SIGNOFF PASS for `signoff/gophase.toml` and `signoff/bq_ota.toml`).
+fresh clone of commit 00e0a7f (SIGNOFF PASS for `signoff/gophase.toml` and `signoff/bq_ota.toml`).
 Its transistor figures come from the drawn and extracted `bq_ota` (fingers merged back) with the
 other blocks as schematics with estimated wire loads. "Model" figures come from the real-number
 SystemVerilog model with its parameters taken from block runs at the same corner.
 
 ## Pins
 
-| pin | direction | description |
-|---|---|---|
-| vdd, vss | supply | 1.62 V to 1.98 V |
-| pd | input | photodiode cathode, the photocurrent flows out of `pd` |
-| pdd | input | matched 2 pF dummy |
-| ref | input | reference carrier, CMOS square wave at fc, 50% duty |
-| clk | input | master clock, CMOS square wave at 20 fc, 50% duty |
-| speed | input | static level, 1 for the fast range, 0 for the slow range |
-| outp, outn | output | baseband, positive for a tone in phase with `ref`, 1 pF load a side |
+| pin | direction | level | description |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V | one supply, no power-down |
+| pd | input | near VOCM_TIA, 0.97 V at tt | photodiode cathode, the photocurrent flows out of `pd` |
+| pdd | input | as `pd` | matched 2 pF dummy |
+| ref | input | CMOS, 0 to vdd | reference carrier, square wave at fc, 50% duty, in phase with the tone |
+| clk | input | CMOS, 0 to vdd | master clock, square wave at exactly 20 fc, 50% duty |
+| speed | input | CMOS, 0 to vdd, static | 1 for the fast range, 0 for the slow range |
+| outp, outn | output | common mode vdd/2 | baseband, positive for a tone in phase with `ref` |
+
+Every figure below was measured with `ref` and `clk` driven through 1 kohm from sources with
+1 ns edges, and `speed` through 10 kohm. Faster edges are fine, while edges slower than a few
+nanoseconds eat into the biquad's non-overlap (3.7 to 9 ns over the corners) and were not tested.
+gophase has no power-down input: its bias runs whenever vdd is up, so you power it down by
+removing vdd.
+
+## Output
+
+The outputs sit at VCM_OUT, which the bias cell makes as half the supply (0.9 V at 1.8 V). The
+baseband is 2/pi Rf K A, about 0.32 V differential at A = 5 uA, so each side moves by about
+0.16 V. Every figure was measured with 1 pF to ground on each side, and that is the load you can
+drive. A resistive load takes charge from the held output and was not tested.
 
 ## Operating conditions
 
@@ -39,41 +52,47 @@ SystemVerilog model with its parameters taken from block runs at the same corner
 
 Drive `ref` in phase with the tone and `clk` at exactly 20 times the carrier. The output moves while
 `clk` is high (phase 1) and is held while `clk` is low, so sample it while `clk` is low. The
-largest update settles to 0.019% at worst (CI, `bq_settle`, ss_hot) and 0.007% at tt before `clk`
-falls. The output carries a ripple at the carrier, so average it over whole carrier periods. The
-dark-to-5 uA step settles to 1% in 27 us (fast) and 197 us (slow) at tt (CI, `recovery_fast`,
-`recovery_slow`).
+largest update of either integrator settles to 0.066% at worst (CI, `bq_settle`, ss_cold, the
+first integrator) and 0.003% at tt before `clk` falls. The output carries a ripple at the
+carrier, so average it over whole carrier periods. The dark-to-5 uA step settles to 1% in about
+27 us (fast) and 197 us (slow) at tt, the figures of the release before (`recovery_fast` and
+`recovery_slow` in CI hold twice those times).
 
 ## Results
 
-Typical is tt. Worst is over tt, ss_cold, ss_hot, ff_cold and ff_hot (CI).
+Typical is tt. Worst is over tt, ss_cold, ss_hot, ff_cold and ff_hot (CI). The biquad OTA is the
+drawn and extracted layout, and the other blocks are schematics with estimated wire loads.
 
 | parameter | fast typ | fast worst | slow typ | slow worst | source |
 |---|---|---|---|---|---|
-| conversion gain at 0.5 uA (dBOhm) | 96.07 | 94.81 to 97.18 | 95.94 | 94.62 to 97.11 | CI, channel benches |
-| conversion gain at 5 uA (dBOhm) | 95.85 | 94.69 to 96.75 | 95.69 | 94.36 to 96.69 | CI, channel benches |
-| sum-frequency term (dB re baseband) | -58.9 | -56.3 (ff_cold) | -45.1 | -44.3 (ff_cold) | CI |
-| carrier ripple at fc (dB re baseband) | -31.1 | -28.9 (ff_cold) | -22.0 | -21.8 (ff_cold) | CI, `ripple_rel_db` of the channel benches |
-| phase lag of the TIA at fc (deg) | 2.60 | 3.47 (ss_hot) | 0.39 | 0.52 (ss_hot) | CI, the model bench's TIA block run |
-| supply current (mA) | 0.80 | 1.19 (ff_hot) | 0.25 | 0.28 (ff_hot) | CI, channel benches |
-| offset, mean +- 3 sigma of 10 samples (mV) | -8.6 to 8.5 | -9.0 to 9.1 (ss_cold) | -9.4 to 9.5 | -10.4 to 10.6 (ss_cold) | CI, dark benches |
-| TIA input noise at fc (pA/rtHz), estimate from .noise | 0.87 | | 1.10 | | CI, `tia_noise` |
-| biquad OTA DC gain with the CMFB bank load (dB) | 65.4 | 61.2 (ss_hot) | 67.8 | 67.2 (ss_cold) | CI |
-| biquad OTA differential PM (deg) | 77.5 | 76.2 | 76.9 | 74.4 | CI |
-| biquad OTA common-mode PM (deg) | 82.2 | 79.1 | 85.6 | 83.9 | CI |
-| TIA differential PM (deg) | 80.9 | 79.6 | 80.8 | 79.8 | CI |
-| TIA common-mode PM (deg) | 66.7 | 60.8 | 66.8 | 58.0 | CI |
+| conversion gain at 0.5 uA (dBOhm) | 96.16 | 94.91 to 97.25 | 96.05 | 94.72 to 97.19 | CI, channel benches |
+| conversion gain at 5 uA (dBOhm) | 95.93 | 94.79 to 96.81 | 95.76 | 94.38 to 96.73 | CI, channel benches |
+| sum-frequency term (dB re baseband) | -59.2 | -56.5 (ff_cold) | -45.1 | -44.3 (ff_cold) | CI |
+| carrier ripple at fc (dB re baseband) | -31.0 | -28.9 (ff_cold) | -22.0 | -21.8 (ff_cold, ff_hot) | CI, `ripple_rel_db` of the channel benches |
+| supply current (mA) | 0.816 | | 0.254 | | CI, channel benches |
+| offset, mean +- 3 sigma of 10 samples (mV) | -10.8 to 14.4 | -11.3 to 14.9 (ss_cold) | -11.8 to 15.6 | -12.4 to 16.4 (ss_cold) | CI, dark benches |
+| dark output without mismatch (mV) | 0.001 | | -0.006 | | CI, `dark_nominal_*` |
+| TIA input noise at fc (pA/rtHz), estimate from .noise | 0.86 | | 1.02 | | CI, `tia_noise` |
+| biquad f0 (fitted) | fclk/98.14 | fclk/98.09 to fclk/98.16 | the same | | CI, `bq_response` (fast range; f0 scales with fclk) |
+| biquad Q (fitted) | 0.710 | 0.709 to 0.710 | the same | | CI, `bq_response` |
+| biquad DC gain | 1.997 | 1.996 | the same | | CI, `bq_response` |
+| biquad OTA DC gain with the CMFB bank load (dB) | 66.7 | 64.7 (ss_hot) | 67.4 | 63.6 (ss_cold) | CI |
+| biquad OTA differential PM (deg) | 71.9 | 70.4 | 72.2 | 69.3 | CI |
+| biquad OTA common-mode PM (deg) | 87.9 | 86.9 | 89.7 | 88.5 | CI |
+| TIA differential PM (deg) | 76.9 | 75.5 | 76.1 | 75.0 | CI |
+| TIA common-mode PM (deg) | 75.1 | 61.9 | 71.7 | 60.7 | CI |
+| least saturation margin at the 10 uA peak (mV) | 109.0 | 55.8 (ss_hot) | 67.6 | 58.0 (ss_cold) | CI, `headroom` |
 | bias start-up, 1 us ramp (us) | 0.31 | 0.53 (ss_cold) | | | CI, `bias_start` |
-| model minus transistors at 5 uA (dB) | 0.013 | 0.0006 to 0.013 | 0.002 | -0.013 to 0.016 | CI, `model` |
+| model minus transistors at 5 uA (dB) | 0.012 | -0.000 to 0.012 | 0.000 | -0.013 to 0.003 | CI, `model` |
 
-The phase lag is the TIA's own, from its AC run at the carrier. It sets the channel's phase error,
-because the mixer's LO path adds only its gate delays. The noise is a `.noise` estimate of the TIA
-alone, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The noise is a `.noise` estimate of the TIA alone, because ngspice has no periodic noise analysis
+and its devices are silent in transient. The time from power-up to a valid output, the supply
+rejection and the DC photocurrent that the channel accepts have not been measured yet.
 
 ### Gain over amplitude
 
-Model at tt (`make sweep`, the sweep bench of `doc/datasheet.toml`, on the circuits of
-256bb1b):
+Model at tt (`make sweep`, the sweep bench of `doc/datasheet.toml`), run on the circuits of
+256bb1b and not again since the OTA, mixer, TIA and C_e changed:
 
 | amplitude (uA) | 0.5 | 1 | 2 | 3 | 4 | 5 |
 |---|---|---|---|---|---|---|
@@ -85,14 +104,12 @@ point to where its slope is lower.
 
 ### Offset over 100 samples
 
-`make offset-100`, run on the cells of 256bb1b (transistors, extracted `bq_ota`):
+`make offset-100` at ss_cold, run once on commit 00e0a7f (transistors, extracted `bq_ota`):
 
-| corner, range | mean (mV) | sigma (mV) | mean - 3 sigma | mean + 3 sigma |
+| range | mean (mV) | sigma (mV) | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
-| tt, fast | 0.25 | 3.28 | -9.58 | 10.07 |
-| tt, slow | 0.26 | 3.64 | -10.67 | 11.20 |
-| ss_cold, fast | 0.24 | 3.46 | -10.13 | 10.61 |
-| ss_cold, slow | 0.26 | 3.97 | -11.65 | 12.18 |
+| fast | 0.52 | 3.49 | -9.95 | 10.99 |
+| slow | 0.51 | 3.90 | -11.19 | 12.21 |
 
 ### Recovery
 
@@ -101,18 +118,18 @@ within 1% of its level. The limits are twice the tt settling time of the range.
 
 | event | limit | tt | ss_hot |
 |---|---|---|---|
-| overrange of 10 uA for 15 us, fast | 53 us | 22.7 us | 18.6 us |
-| `ref` held low for ten periods, fast | 53 us | 30.2 us | 31.1 us |
-| `clk` held low for ten periods, fast | 53 us | 11.6 us | 2.6 us |
-| change to the fast range | 53 us | 26.8 us | 22.0 us |
-| change to the slow range | 393 us | 139.3 us | 141.7 us |
+| overrange of 10 uA for 15 us, fast | 53 us | 23.1 us | 20.5 us |
+| `ref` held low for ten periods, fast | 53 us | 29.5 us | 30.5 us |
+| `clk` held low for ten periods, fast | 53 us | 11.6 us | 2.8 us |
+| change to the fast range | 53 us | 29.2 us | 30.1 us |
+| change to the slow range | 393 us | 136.0 us | 138.6 us |
 
-Runs outside CI at ss_cold, ff_cold and ff_hot were also within these limits (longest 24.3 us for
-the overrange and 14.3 us for the clock stop at ff_cold, 27.8 us for the change to fast at ss_cold).
+Runs outside CI at ss_cold, ff_cold and ff_hot were made on the circuits of 256bb1b only, where
+they were also within these limits.
 
 ### Carrier-offset response
 
-Model at tt (`make sweep`). The baseband level relative to the in-phase gain is -4.4 dB (fast) and
+Model at tt (`make sweep`, on the circuits of 256bb1b, not run again). The baseband level relative to the in-phase gain is -4.4 dB (fast) and
 -3.2 dB (slow) at an offset of f0, and -15.8 dB and -12.3 dB at 2 f0. At an offset of 5 f0 (one
 carrier) the tone lands at DC or at 2 fc, where other mixing products fall on the same output
 frequency, so the curve bends there.
@@ -121,8 +138,8 @@ frequency, so the curve bends there.
 
 ### Conversion gain over corners and the output at 5 uA
 
-The first plot is from the CI run of commit 6926373 (`make plots`), whose conversion gains equal
-those of 256bb1b. The second is from `make waveform` at tt on the cells of 256bb1b.
+The first plot is from the CI run of commit 00e0a7f (`make plots` on its `values.csv`). The second
+is from `make waveform` at tt on the cells of 256bb1b and was not drawn again.
 
 ![conversion gain over corners](conv_gain_corners.png)
 
@@ -130,18 +147,20 @@ those of 256bb1b. The second is from `make waveform` at tt on the cells of 256bb
 
 ## Area
 
-`bq_ota` is drawn: 250.2 x 130.9 um, `bq_ota.area_um2` = 32789 (CI). The rest is an estimate from
-device areas (`make area`, `doc/area.tcl`), with MIM area times 1.3 and every other device area
-times the drawn OTA's ratio of cell to device area (9.56). Routing between blocks is not included.
+`bq_ota` is drawn: 79.96 x 124.5 um, `bq_ota.area_um2` = 9953 (CI). The other blocks are not
+drawn yet, and their figures are an estimate from device areas (`make area`, `doc/area.tcl`).
+MIM area is taken times 1.3, and every other device area times the drawn `bq_ota`'s own ratio of
+cell area to MOS and resistor area (2.66), the packing of the one drawn cell. Routing between
+blocks is not included.
 
-| block | estimate (um2) |
-|---|---|
-| bias | 21114 |
-| tia | 21974 |
-| mixer | 32145 |
-| clkgen | 677 |
-| two bq_ota, drawn | 65578 |
-| biquad capacitors and switches | 8056 |
-| total, estimate | 149543 |
+| block | how | area (um2) |
+|---|---|---|
+| two bq_ota | drawn | 19906 |
+| mixer (33 pF of C_L) | estimate | 24522 |
+| bias (references and decoupling) | estimate | 14313 |
+| tia | estimate | 11589 |
+| biquad capacitors and switches | estimate | 7419 |
+| clkgen | estimate | 188 |
+| total | drawn and estimate | 77937 |
 
 ![bq_ota layout](bq_ota_layout.png)
