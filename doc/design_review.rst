@@ -258,8 +258,8 @@ benches with the bias cell's currents.
      - The benches take their currents, VCM_IN and VCM_OUT from the bias cell. The OTA has wider
        PMOS cascodes, sinks of W/L 24, NMOS cascodes of L 3 and a 25 fF bank unit.
      - Rows ``ota_gain_margin_fast`` and ``ota_gain_margin_slow`` (at least 63 dB at every
-       corner), and ``make crossings``. The crossing stays short of 63 dB and is listed in
-       ``signoff/pending``.
+       corner, 63.6 dB at worst), and ``make crossings``. The fast OTA reads 62.1 dB at the ff,
+       1.62 V, 125 C crossing, short of 63 dB, and is listed in ``signoff/pending``.
    * - V4
      - The headroom row held ``ref`` high only and left out the quad. With it, the conducting
        XM3 was in triode at ss_hot (-33.4 mV fast, -16.7 mV slow), and the tails had 12.8 mV.
@@ -273,13 +273,13 @@ benches with the bias cell's currents.
        outn 47.2 fF to all nets), and the NMOS-cascode bias units were not mirrored.
      - Degrades offset and common-mode rejection
      - ``bq_ota`` is redrawn with mirrored track orders and a supply track between the halves.
-     - ``make layout-symmetry`` (p/n pairs within 3%), rows ``dark_nominal_fast`` and
-       ``dark_nominal_slow``
+     - ``make layout-symmetry`` (p/n pairs within 0.5%), rows ``dark_nominal_fast`` and
+       ``dark_nominal_slow`` (0.001 and -0.006 mV)
    * - V6
      - One sink row of 39 fingers set a 250 um cell width, with 223 um folding buses.
      - Area, and margin of settling
      - Sinks in four short common-centroid rows, the cell within 10,000 um2 at 2:1.
-     - ``bq_ota.area_um2``, ``bq_settle_fast``
+     - ``bq_ota.area_um2`` (9953 um2, 79.96 x 124.5 um), ``bq_settle_fast``
    * - V7
      - The layout script was 590 lines of general generators with a channel router, and the
        pair's dummies were separate diffusions.

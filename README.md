@@ -216,20 +216,16 @@ logic fault, no Icarus reset test and no OpenROAD flow.
 
 ## Run time
 
-The CI run of commit 256bb1b, with the model bench, the recovery benches and three faults, passed
-(gophase SIGNOFF PASS, 37 of 37 spec items, faults 2 of 2; bq_ota SIGNOFF PASS) and printed
-"ci: total CPU time 165 min 6 s (limit 200 CPU-minutes)". The earlier runs below are kept for
-their bench costs.
+A whole `bash .ci/run` in a fresh clone of commit 06ed7d5, with an empty HOME and the 8-core
+machine otherwise idle, took 34 minutes and printed "ci: total CPU time 203 min 22 s (limit 200
+CPU-minutes)", with both configurations SIGNOFF PASS. That is over the budget of 200
+CPU-minutes, and the item is listed in `signoff/pending`. The run of commit 00e0a7f, which shared
+the machine with a three-job offset run, printed 227 min 54 s. On a 2-core machine you should
+expect about 105 minutes. The 100 dark samples are about two fifths of it.
 
-A whole `bash .ci/run` in a fresh clone of commit 1b2b1f0, with an empty HOME, took 25 min 47 s
-on 8 cores and printed a total of 169 min 27 s of CPU time, against a budget of 200 CPU-minutes.
-A second run on commit 6926373, which changed only the layout script's structure (the same GDS)
-and the documents, took 21 min 48 s and 142 min 3 s of CPU time with the machine otherwise idle,
-and gave the same verdicts. On a 2-core machine you should expect about 85 minutes. The 100 dark samples are about two
-thirds of it.
-
-The CPU time of the longer benches on one thread, from `signoff sim` on the final netlists with
-up to six runs sharing the machine, is given below. The ota, tia, bias_start, clkgen_phases,
+The CPU time of the longer benches on one thread, from `signoff sim` with up to six runs sharing
+the machine, is given below. The channel, dark and settling figures were measured on the release
+before and the bq_response figures on this one; channel_fast at tt read 151 s on this one. The ota, tia, bias_start, clkgen_phases,
 mixer_pole and headroom benches take under 25 s each.
 
 | bench | tt | ff_cold |
@@ -238,7 +234,7 @@ mixer_pole and headroom benches take under 25 s each.
 | channel_slow | 147 s | 334 s |
 | dark_nominal_fast (one dark sample) | 41 s | 91 s |
 | dark_nominal_slow (one dark sample) | 49 s | 106 s |
-| bq_response | 208 s | 416 s |
+| bq_response (four tones, 90 us) | 99 s | 251 s |
 | bq_settle | 40 s | 65 s |
 
 ff_cold still costs about twice tt, where it cost two to four times before the clock

@@ -163,6 +163,16 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
 - Gating half of each load from `cmfb_ref` halved the CMFB node's capacitance, but it also halved
   the CMFB gain, and the output common mode missed VCM_OUT by 87 to 110 mV at ff_hot in the slow
   range. Every load finger stays on `cmfb`.
+- Once the settling bench sampled V1 as well, V1 was the worse integrator at ss_cold: 0.066% on the
+  extracted OTA against 0.029% for the output. Like the 20 fF bank case above, the output common
+  mode is still converging when the step comes 5 us after power-up. The row holds, and the bench
+  was left as it is.
+- The first extraction of the compact layout read 1.3% of settling error at ss_hot. The p2 clock
+  bus coupled 0.13 fF to inp only. A vss shield over the pair took most of it, and moving the
+  switch block up so the clock buses sit more than 8 um (Magic's coupling halo) from the pair's
+  gate bus took the last 5 aF against 1 aF, which had still been worth 0.07%.
+- The OTA loop benches read a phase margin of 432 deg on the extracted OTA, because the unwrapped
+  phase of its loops starts one turn up below 1 kHz. The margins are brought into -180 to 180 deg.
 
 ## Model
 
