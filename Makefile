@@ -6,7 +6,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 SIM := signoff sim $(CONFIG)
 JOBS ?= $(shell nproc)
 
-.PHONY: all channel test measure-tests signoff pending clean layout layout-plot extract offset-100 layout-symmetry crossings waveform plots gnuplot-tool sweep area
+.PHONY: all channel test measure-tests signoff pending clean layout layout-plot extract offset-100 layout-symmetry crossings waveform plots gnuplot-tool sweep area bench-cost
 
 # Run the whole channel at tt in both ranges and print the conversion gains.
 all: channel
@@ -24,7 +24,7 @@ channel: extract
 	done
 
 # The checks that CI runs.
-test: measure-tests extract signoff
+test: measure-tests extract signoff bench-cost
 
 measure-tests:
 	tclsh tests/measure/channel_measure.tcl
@@ -46,6 +46,7 @@ measure-tests:
 	tclsh tests/model/model_test.tcl
 	tclsh tests/model/step_measure_test.tcl
 	tclsh tests/doc/area_test.tcl
+	tclsh tests/doc/bench_cost_test.tcl
 	tclsh tests/crossings/table_test.tcl
 
 # Run every configuration, print the open items whatever the verdict, then fail if any run failed.
@@ -57,6 +58,14 @@ signoff:
 	    signoff run $$config -j $(JOBS) | tee build/signoff.$$name.log || status=1; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+# Print each bench's run time from the run folders of the last whole signoff run.
+bench-cost:
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "---- bench run times, $$name ----"; \
+	    tclsh doc/bench_cost.tcl build/signoff/$$name/spec tt ff_cold || exit 1; \
+	done
 
 # Extract the drawn OTA and fold its fingers back into nf devices for the benches.
 extract: layout

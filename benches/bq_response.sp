@@ -41,6 +41,9 @@ Vfclk nfclk 0 {fclk}
 Vfbase nfbase 0 {fbase}
 Vtsettle ntsettle 0 {tsettle}
 
+* A time-step tolerance of 20 (default 7) halves the run at tt and moved no figure by 5% of its
+* row's margin at tt or ff_cold. It saves nothing at ff_cold, where the clock edges set the step.
+.options trtol=20
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(nfclk) v(nfbase) v(ntsettle)

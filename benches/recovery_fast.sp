@@ -39,7 +39,9 @@ Vrk ref_clk_stop 0 {tk1}
 Vpk period_clk_stop 0 {1/fc0}
 
 * KLU solves this whole clocked channel about a fifth faster than the default solver.
-.options klu
+* A time-step tolerance of 20 (default 7) halves the run at tt and moved no figure by 5% of its
+* row's margin at tt or ss_hot. It saves nothing at ff_cold, where the clock edges set the step.
+.options klu trtol=20
 .control
 set num_threads=1
 set recovery_events = ( settle overrange ref_stop clk_stop )

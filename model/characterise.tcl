@@ -1,9 +1,9 @@
 # Model characterisation from block runs
 
-# ranges: clock, carrier, OTA bias, and the channel segments of the comparison
+# ranges: clock, carrier, OTA bias, print step and the channel segments of the comparison
 set ranges {
-    fast {speed 1 fclk 4meg fc 200k period 250n t1 25u t3 60u tavg 5u}
-    slow {speed 0 fclk 500k fc 25k period 2u t1 200u t3 480u tavg 40u}
+    fast {speed 1 fclk 4meg fc 200k period 250n print 20n t1 25u t3 60u tavg 5u}
+    slow {speed 0 fclk 500k fc 25k period 2u print 160n t1 200u t3 480u tavg 40u}
 }
 
 # take the run folder, header and netlist that signoff gives a command bench

@@ -46,11 +46,12 @@ if {[catch {
 * The 0.5 uA segment of the channel body is cut to 20 ns, so the tone steps from dark to 5 uA.
 .param t1=$t1 t2=$t2 t3=$t3 tavg=$tavg
 .include [file join $root benches channel.inc]
-.options klu
+* KLU, the time-step tolerance and the print step as in the channel benches
+.options klu trtol=20
 .control
 set num_threads=1
 save v(outp) v(outn) v(nt1) v(nt3) v(ntav)
-tran 20n $t3
+tran $print $t3
 .include [file join $root model step_measure.inc]
 .endc"]
         puts "model: transistor channel, $range range"
