@@ -7,8 +7,8 @@
 * KLU solves this whole clocked channel about a fifth faster than the default solver. It is kept
 * out of the biquad-alone benches, where it ran bq_settle ten times slower and left a wander on
 * the held outputs of bq_response at ff_hot.
-* A time-step tolerance of 20 (default 7) halves the run at tt and moved no figure by 5% of its
-* row's margin at tt or ff_cold. It saves nothing at ff_cold, where the clock edges set the step.
+* A time-step tolerance of 20 (default 7) cuts the run by a third to a half and moved no figure by
+* 5% of its distance to the row's limit at tt or ff_cold.
 .options klu trtol=20
 .control
 set num_threads=1

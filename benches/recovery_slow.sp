@@ -31,8 +31,8 @@ Vrt ref_to_slow 0 {tstop}
 Vpt period_to_slow 0 {1/fc0}
 
 * KLU solves this whole clocked channel about a fifth faster than the default solver.
-* A time-step tolerance of 20 (default 7) halves the run at tt and moved no figure by 5% of its
-* row's margin at tt or ss_hot. It saves nothing at ff_cold, where the clock edges set the step.
+* A time-step tolerance of 20 (default 7) cuts the run by a third to a half and moved no figure by
+* 5% of its distance to the row's limit at tt or ss_hot.
 .options klu trtol=20
 .control
 set num_threads=1

@@ -48,14 +48,14 @@ Cw12 p2ab vss 5f
 
 * squaring inverter, minimum length for sharp edges
 .subckt clkgen_inv a y vdd vss
-XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; 2:1 p/n balances the edges
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 as=0.2436 ad=0.2436 ps=2.84 pd=2.84 ; 2:1 p/n balances the edges
 XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 .ends clkgen_inv
 
 * steering gate
 .subckt clkgen_nor a b y vdd vss
-XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 as=0.2436 ad=0.2436 ps=2.84 pd=2.84
+XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 as=0.2436 ad=0.2436 ps=2.84 pd=2.84
 XMpa m a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3 ; stacked pair, double width
 XMpb y b m vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 Cwm m vss 2f
@@ -69,12 +69,15 @@ XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.4 as=0.2436 ad=0.2436 ps=2.26
 
 * advance delay stage
 .subckt clkgen_adv a y vdd vss
-XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long L slows the edge
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long L slows the edge
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 .ends clkgen_adv
 
 * phase driver, sized for the switch gates of one biquad
+* The n devices here and in the squaring and steering gates are split into fingers of 0.5 um or
+* less. At ff and -40 C a minimum-length nfet_01v8 finger of 1.5 to 3 um took twice the Newton
+* iterations of tt while its gate slewed, and the generator four times, in every clocked bench.
 .subckt clkgen_drv a y vdd vss
-XMn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=4 as=0.58 ad=0.58 ps=6.32 pd=6.32
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 as=1.16 ad=1.16 ps=10.32 pd=10.32
 .ends clkgen_drv

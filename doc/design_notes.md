@@ -92,6 +92,18 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   The heavier loads stretched the non-overlap to 12.2 ns at ss_hot and the advance to 3.35 ns at
   ss_cold, so the delay stages were shortened to L 2.4 and L 1.35 (3.7 to 9.0 ns and 1.2 to
   2.8 ns over the corners).
+- Every clocked bench still cost about four times as much at ff_cold as at the other corners
+  (a dark sample 116 s against 25 to 31 s in the CI run of commit e66ba98), and a looser
+  time-step tolerance saved nothing there. The cause was the minimum-length nfet_01v8 at ff and
+  -40 C. A lone inverter with a 2 um n device, driven by a 3 ns ramp, took 19604 Newton
+  iterations over 20 us at ff_cold against 8729 at tt, and the same device as four 0.5 um fingers
+  took 8789. The generator alone, with the phase drivers' n devices as one 2 um finger, took
+  94542 iterations at ff_cold against 22196 at tt. Its drivers are now drawn as four fingers
+  (n and p) and the n devices of the squaring and steering gates as two, which brought ff_cold to
+  22896 iterations, and a dark sample at ff_cold to 47078 iterations (38 s) against 41876 at tt.
+  The extra drain perimeter of the fingers raised the advance at ss_cold from 2.83 to 2.98 ns,
+  near its 3 ns ceiling, so the advance stage was shortened from L 1.35 to L 1.25 (1.18 to
+  2.77 ns over the corners, non-overlap 3.74 to 9.19 ns).
 
 ## Biquad
 
@@ -223,67 +235,58 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
 
 A whole two-core CI run took 94 minutes, so the benches were checked with `.options trtol=20`
 (default 7). Each bench was run at both settings through `signoff sim`, at tt and at its worst
-or slowest corner, on the same mismatch samples (1 and 2) where the bench has them. A figure's
-change is judged against its own distance to the row's nearest limit, and the setting is kept
-only where every change is under 5% of that distance. The runs shared the 8-core machine with
-up to sixteen others, so the run times below compare the two settings under the same load and
-are not the benches' own cost.
+or slowest corner (tt and ss_hot for the recovery rows, which run only there), on mismatch
+samples 1 and 2 where the bench has samples, with the clock
+generator as it now stands. A figure's change is judged against its own distance to the row's
+nearest limit, and the setting is kept only where every change is under 5% of that distance.
+For the offset rows that distance is taken as the whole row's margin, 10.1 mV (fast) and
+8.6 mV (slow), from the worst corner of the last whole run.
 
 | bench | figure | corner | default | trtol=20 | change, % of its margin |
 |---|---|---|---|---|---|
-| channel_fast | conv_gain_db, 0.5 / 5 uA | tt | 95.927 / 96.161 | 95.932 / 96.165 | 1.2 / 1.2 |
-| channel_fast | conv_gain_db, 0.5 / 5 uA | ff_cold | 94.786 / 94.914 | 94.784 / 94.915 | 0.2 / 0.1 |
-| channel_fast | sum_rel_db | tt, ff_cold | -59.19, -56.52 | -59.25, -56.49 | 0.2, 0.1 |
-| channel_fast | idd_ma | tt | 0.8156 | 0.8162 | 0.2 |
-| channel_slow | conv_gain_db, 0.5 / 5 uA | tt | 95.763 / 96.050 | 95.762 / 96.030 | 0.4 / 4.4 |
-| channel_slow | conv_gain_db, 0.5 / 5 uA | ff_cold | 94.577 / 94.716 | 94.562 / 94.766 | 1.4 / 4.1 |
-| channel_slow | sum_rel_db | tt, ff_cold | -45.10, -44.33 | -45.03, -44.25 | 0.5, 0.6 |
-| channel_dark_fast | offset_mv, samples 1 / 2 | tt | 2.499 / -2.786 | 2.507 / -2.789 | 0.1 / 0.0 |
-| channel_dark_fast | offset_mv, samples 1 / 2 | ss_cold | 2.614 / -3.210 | 2.544 / -3.163 | 0.7 / 0.5 |
-| channel_dark_fast | offset_mv, samples 1 / 2 | ff_cold | 2.233 / -2.229 | 2.565 / -2.645 | 3.3 / 4.1 |
-| channel_dark_slow | offset_mv, samples 1 / 2 | tt | 2.681 / -3.518 | 2.705 / -3.482 | 0.3 / 0.4 |
-| channel_dark_slow | offset_mv, samples 1 / 2 | ss_cold | 2.760 / -3.956 | 2.754 / -3.982 | 0.1 / 0.3 |
-| channel_dark_slow | offset_mv, samples 1 / 2 | ff_cold | 2.441 / -2.965 | 2.752 / -3.365 | 3.6 / 4.6 |
-| dark_nominal_fast, dark_nominal_slow | offset_mv | tt | 0.0013, -0.0055 | -0.0002, -0.0025 | 0.2, 0.3 |
-| model | gain_err_fast_db | tt, ff_cold | 0.0115, 0.0105 | 0.0071, 0.0124 | 0.9, 0.4 |
-| model | gain_err_slow_db, with the 160 ns print step | tt, ff_cold | 0.0002, 0.0001 | 0.0015, 0.0085 | 0.3, 1.7 |
-| bq_response | bq_q | tt, ff_cold | 0.70976, 0.70917 | 0.70997, 0.70923 | 1.2, 0.3 |
-| bq_response | bq_f0_ratio | tt, ff_cold | 98.139, 98.107 | 98.149, 98.068 | 0.9, 3.5 |
-| bq_response | bq_dc_gain | tt, ff_cold | 1.9965, 1.9969 | 1.9975, 1.9966 | 1.0, 0.3 |
-| recovery_fast | overrange, ref_stop, clk_stop (us) | tt | 23.10, 29.50, 11.64 | 23.08, 29.52, 11.88 | 0.1, 0.1, 0.6 |
-| recovery_fast | overrange, ref_stop, clk_stop (us) | ss_hot | 20.48, 30.48, 2.76 | 20.52, 30.46, 2.74 | 0.1, 0.1, 0.0 |
-| recovery_slow | to_fast, to_slow (us) | tt | 29.16, 136.0 | 29.56, 140.8 | 1.7, 1.9 |
-| recovery_slow | to_fast, to_slow (us) | ss_hot | 30.12, 138.6 | 30.08, 140.7 | 0.2, 0.8 |
+| channel_fast | conv_gain_db, 0.5 / 5 uA | tt | 95.928 / 96.164 | 95.932 / 96.172 | 0.9 / 2.4 |
+| channel_fast | conv_gain_db, 0.5 / 5 uA | ff_cold | 94.783 / 94.913 | 94.790 / 94.918 | 0.5 / 0.4 |
+| channel_fast | sum_rel_db | tt, ff_cold | -59.20, -56.46 | -59.21, -56.45 | 0.0, 0.0 |
+| channel_fast | idd_ma | tt | 0.8155 | 0.8165 | 0.3 |
+| channel_slow | conv_gain_db, 0.5 / 5 uA | tt | 95.768 / 96.058 | 95.771 / 96.029 | 1.1 / 6.6 |
+| channel_slow | conv_gain_db, 0.5 / 5 uA | ff_cold | 94.574 / 94.761 | 94.561 / 94.729 | 1.2 / 2.5 |
+| channel_dark_fast | offset_mv, samples 1 / 2 | tt | 2.489 / -2.786 | 2.523 / -2.807 | 0.3 / 0.2 |
+| channel_dark_fast | offset_mv, samples 1 / 2 | ss_cold | 2.588 / -3.206 | 2.549 / -3.147 | 0.4 / 0.6 |
+| channel_dark_fast | offset_mv, samples 1 / 2 | ff_cold | 2.658 / -2.727 | 2.664 / -2.680 | 0.1 / 0.5 |
+| channel_dark_slow | offset_mv, samples 1 / 2 | tt | 2.705 / -3.502 | 2.717 / -3.491 | 0.1 / 0.1 |
+| channel_dark_slow | offset_mv, samples 1 / 2 | ss_cold | 2.752 / -3.955 | 2.763 / -3.932 | 0.1 / 0.3 |
+| channel_dark_slow | offset_mv, samples 1 / 2 | ff_cold | 2.878 / -3.420 | 2.868 / -3.415 | 0.1 / 0.1 |
+| model | gain_err_fast_db | tt, ff_cold | 0.0110, 0.0142 | 0.0068, 0.0074 | 0.9, 1.4 |
+| model | gain_err_slow_db | tt, ff_cold | -0.0002, -0.0054 | -0.0105, 0.0091 | 2.1, 3.0 |
+| bq_response | bq_q | tt, ff_cold | 0.70952, 0.70915 | 0.70980, 0.70951 | 1.5, 1.9 |
+| bq_response | bq_f0_ratio | tt, ff_cold | 98.116, 98.087 | 98.150, 98.084 | 3.0, 0.3 |
+| bq_response | bq_dc_gain | tt, ff_cold | 1.9969, 1.9959 | 1.9978, 1.9978 | 0.9, 2.0 |
+| recovery_fast | overrange, ref_stop, clk_stop (us) | tt | 23.08, 29.50, 11.62 | 23.10, 29.54, 11.68 | 0.1, 0.2, 0.1 |
+| recovery_fast | overrange, ref_stop, clk_stop (us) | ss_hot | 20.48, 30.48, 2.78 | 20.44, 30.46, 2.76 | 0.1, 0.1, 0.0 |
+| recovery_slow | to_fast, to_slow (us) | tt | 29.08, 136.2 | 29.28, 140.4 | 0.8, 1.6 |
+| recovery_slow | to_fast, to_slow (us) | ss_hot | 30.08, 138.3 | 30.28, 139.9 | 0.9, 0.6 |
 | bq_settle | settle_err_pct | tt, ss_hot | 0.0032, 0.0070 | 0.26, 0.20 | kept at the default |
 
-The offset rows' margin is 10.1 mV (fast) and 8.6 mV (slow), from the worst corner's mean +- 3
-sigma of the last whole run. The recovery rows run at tt and ss_hot only, so they were compared
-there. Only bq_settle keeps the default, because its error grew eighty-fold.
+channel_slow keeps the default, because its 5 uA gain at tt moved by 6.6%, and so does
+bq_settle, whose error grew eighty-fold (compared on the clock generator before the change
+below). With ten runs sharing eight cores, the dark runs took a fifth to a half less time,
+channel_fast a quarter to two fifths less, the recovery runs two fifths less, and bq_response and the model up to a
+sixth less. The model bench's slow
+transistor run also used a 20 ns print step over 480 us, which capped its time step at 20 ns and
+wrote 41331 time points; it now uses 160 ns, as channel_slow does, and writes 14676 at tt.
 
-The channel and dark runs took about half the time at tt (channel_fast 147 s against 80 s, a
-dark sample 45 s against 27 s) and at ss_cold, ss_hot and ff_hot (a dark run at those corners
-took 38 to 45 thousand Newton iterations against 70 to 85 thousand). At ff_cold they took as
-long or longer (channel_fast 329 s against 362 s, a dark sample 157 thousand iterations against
-174 thousand). The clock generator alone shows why. At ff_cold it takes 7.9 iterations a time
-point against 5.4 at tt, and with its four long-channel delay stages drawn at minimum length it
-took 42 thousand iterations over 20 us against 70 thousand. Those stages slew slowly through the
-next stage's high-gain region while their outputs are kicked 0.3 V past the rails by the input
-edge. A looser tolerance lengthens the steps across those edges, and each step then needs more
-iterations (13.5 a point at ff_cold), so ff_cold costs the same at either setting.
+Before the clock generator's fingers were split (see the clock generator's notes), the same
+comparison found no saving at ff_cold, where the generator's Newton iterations set the cost, and
+dark offsets at ff_cold that moved by up to 0.42 mV. A run with reltol of 1e-4 and trtol of 1
+showed then that both settings were 0.2 to 0.3 mV off at ff_cold. With the split fingers the
+offsets at ff_cold move by at most 0.05 mV.
 
-The dark offsets at ff_cold moved by up to 0.42 mV, the largest change, and a run with reltol of
-1e-4 and trtol of 1 shows that neither setting is exact there. It read 2.533 and -2.481 mV (fast)
-and 2.751 and -3.174 mV (slow) for samples 1 and 2, so the default is 0.21 to 0.31 mV off and
-trtol=20 up to 0.19 mV. The offsets at ff_cold carry about 0.3 mV of numerical error at either
-setting, a thirtieth of the rows' margin.
+Device bypass (`.options bypass=1`) was tried with trtol=20 and rejected. It moved a tt dark
+sample from 2.51 to 1.90 mV and saved nothing measurable.
 
-The model bench's slow transistor run used a 20 ns print step over 480 us, which also capped its
-time step at 20 ns and wrote 41331 time points. It now uses 160 ns, as channel_slow does, and
-writes 14676 at tt with trtol=20.
-
-The planted faults do not depend on the setting. The start-up fault is caught by bias_start, and
-the mixer-load fault by the model's own gain, whose parameters come from the front-end and OTA
-decks that keep the default.
+The planted faults do not depend on the setting. The start-up fault is caught by bias_start,
+and the mixer-load fault by the model's own gain, whose parameters come from the front-end and
+OTA decks that keep the default.
 
 ## Measurements
 
