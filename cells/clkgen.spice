@@ -69,15 +69,17 @@ XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.4 as=0.2436 ad=0.2436 ps=2.26
 
 * advance delay stage
 .subckt clkgen_adv a y vdd vss
-XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long L slows the edge
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; long L slows the edge
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 .ends clkgen_adv
 
 * phase driver, sized for the switch gates of one biquad
 * The n devices here and in the squaring and steering gates are split into fingers of 0.5 um or
 * less. At ff and -40 C a minimum-length nfet_01v8 finger of 1.5 to 3 um took twice the Newton
 * iterations of tt while its gate slewed, and the generator four times, in every clocked bench.
+* The p device stays one finger, because as four it raised the biquad's settling error at ss_cold
+* from 0.066% to 0.09%.
 .subckt clkgen_drv a y vdd vss
 XMn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=4 as=0.58 ad=0.58 ps=6.32 pd=6.32
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 as=1.16 ad=1.16 ps=10.32 pd=10.32
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends clkgen_drv

@@ -98,12 +98,15 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   -40 C. A lone inverter with a 2 um n device, driven by a 3 ns ramp, took 19604 Newton
   iterations over 20 us at ff_cold against 8729 at tt, and the same device as four 0.5 um fingers
   took 8789. The generator alone, with the phase drivers' n devices as one 2 um finger, took
-  94542 iterations at ff_cold against 22196 at tt. Its drivers are now drawn as four fingers
-  (n and p) and the n devices of the squaring and steering gates as two, which brought ff_cold to
-  22896 iterations, and a dark sample at ff_cold to 47078 iterations (38 s) against 41876 at tt.
-  The extra drain perimeter of the fingers raised the advance at ss_cold from 2.83 to 2.98 ns,
-  near its 3 ns ceiling, so the advance stage was shortened from L 1.35 to L 1.25 (1.18 to
-  2.77 ns over the corners, non-overlap 3.74 to 9.19 ns).
+  94542 iterations at ff_cold against 22196 at tt. The drivers' n devices are now drawn as four
+  fingers and the n devices of the squaring and steering gates as two, which brought the
+  generator to 22763 iterations at ff_cold against 20476 at tt. With the drivers' p devices also
+  split, a dark sample at ff_cold took 47078 iterations (38 s) against 41876 at tt, but the
+  biquad's settling error at ss_cold rose from 0.066% to 0.09% (V1 0.085%, output 0.091%), so the
+  p devices stay one finger. The extra drain perimeter of the n fingers raised the advance at
+  ss_cold from 2.83 to 2.95 ns, near its 3 ns ceiling, and the advance stage was shortened from
+  L 1.35 to L 1.3. That gives 1.21 to 2.84 ns of advance and 3.71 to 9.17 ns of non-overlap over
+  the corners, and 0.066% settling error at ss_cold, as before. L 1.25 gave 0.081%.
 
 ## Biquad
 
@@ -236,8 +239,9 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
 A whole two-core CI run took 94 minutes, so the benches were checked with `.options trtol=20`
 (default 7). Each bench was run at both settings through `signoff sim`, at tt and at its worst
 or slowest corner (tt and ss_hot for the recovery rows, which run only there), on mismatch
-samples 1 and 2 where the bench has samples, with the clock
-generator as it now stands. A figure's change is judged against its own distance to the row's
+samples 1 and 2 where the bench has samples, with the clock generator's n devices split into
+fingers (the table below was taken with its p drivers split too and the advance stage at L 1.25,
+see the clock generator's notes). A figure's change is judged against its own distance to the row's
 nearest limit, and the setting is kept only where every change is under 5% of that distance.
 For the offset rows that distance is taken as the whole row's margin, 10.1 mV (fast) and
 8.6 mV (slow), from the worst corner of the last whole run.
