@@ -7,8 +7,8 @@
 * KLU solves this whole clocked channel about a fifth faster than the default solver. It is kept
 * out of the biquad-alone benches, where it ran bq_settle ten times slower and left a wander on
 * the held outputs of bq_response at ff_hot.
-* Keep the default time-step tolerance. At 20 it moved the 5 uA gain at tt by 0.029 dB, 6.6% of
-* that figure's distance to its limit.
+* Keep the default time-step tolerance. At 20 it moved the 5 uA gain at tt by up to 0.029 dB,
+* 6.6% of that figure's distance to its limit.
 .options klu
 .control
 set num_threads=1

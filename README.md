@@ -35,7 +35,7 @@ capacitor set serves both ranges.
 ## Results
 
 The figures below come from the whole `signoff run` of `make test` in a fresh clone of commit
-00e0a7f, run by `.ci/run` over tt, ss_cold, ss_hot, ff_cold and ff_hot (SIGNOFF PASS for
+d9bc865, run by `.ci/run` on two cores over tt, ss_cold, ss_hot, ff_cold and ff_hot (SIGNOFF PASS for
 `signoff/gophase.toml`, 40 of 40 rows, faults 2 of 2, and for `signoff/bq_ota.toml`), whose table
 is left in `build/signoff/gophase/spec/table.md`. `bq_ota` is the drawn layout, extracted by Magic
 with its fingers merged back (capacitance only), in every bench that holds it. The other blocks
@@ -43,40 +43,41 @@ are schematics with estimated wire loads. Rows not met yet are listed in `signof
 
 | row | limit | tt, fast / slow | worst over corners | bench |
 |---|---|---|---|---|
-| conversion gain, 0.5 and 5 uA | 95.5 to 96.5 dBOhm at tt, 93.5 to 98.5 at every corner | 95.93 to 96.16 / 95.76 to 96.05 | 94.79 (fast, ff_cold) and 94.38 (slow, ff_hot) to 97.25 (fast, ss_hot) | channel_fast, channel_slow |
-| sum-frequency term | at most -30 dB | -59.2 / -45.1 | -44.3 (slow, ff_cold) | channel_fast, channel_slow |
-| dark offset, mean +- 3 sigma of 10 samples | within +-25 mV | -10.8 to 14.4 / -11.8 to 15.6 mV | 14.9 fast, 16.4 slow (ss_cold) | channel_dark_fast, channel_dark_slow |
-| dark output without mismatch | within +-1 mV at tt | 0.001 / -0.006 mV | | dark_nominal_fast, dark_nominal_slow |
+| conversion gain, 0.5 and 5 uA | 95.5 to 96.5 dBOhm at tt, 93.5 to 98.5 at every corner | 95.93 to 96.17 / 95.76 to 96.04 | 94.79 (fast, ff_cold) and 94.38 (slow, ff_hot) to 97.24 (fast, ss_hot) | channel_fast, channel_slow |
+| sum-frequency term | at most -30 dB | -59.2 / -45.1 | -44.4 (slow, ff_cold) | channel_fast, channel_slow |
+| dark offset, mean +- 3 sigma of 10 samples | within +-25 mV | -10.8 to 14.4 / -11.8 to 15.6 mV | 15.0 fast, 16.5 slow (ss_cold) | channel_dark_fast, channel_dark_slow |
+| dark output without mismatch | within +-1 mV at tt | -0.002 / -0.003 mV | | dark_nominal_fast, dark_nominal_slow |
 | supply current | at most 1.2 mA fast, 0.35 mA slow (stretch), at tt | 0.816 / 0.254 mA | | channel_fast, channel_slow |
 | TIA input noise at the carrier, an estimate from `.noise` of the TIA alone | at most 1.5 pA/rtHz (stretch), at tt | 0.86 / 1.02 | | tia_noise |
 | biquad OTA DC gain, bias cell and CMFB bank load | at least 60 dB, and the project's 63 dB | 66.7 / 67.4 | 64.7 fast (ss_hot), 63.6 slow (ss_cold) | ota_fast, ota_slow |
 | biquad OTA differential PM, worse loop | at least 55 deg | 71.9 / 72.2 | 70.4 fast, 69.3 slow (ff_hot) | ota_fast, ota_slow |
 | biquad OTA common-mode PM, worse loop | at least 45 deg | 87.9 / 89.7 | 86.9 (fast, ss_hot) | ota_fast, ota_slow |
 | biquad settling error, largest update of V1 and of the output | at most 0.1% | 0.003% | 0.066% (ss_cold, V1) | bq_settle |
-| biquad Q and clock over f0, fitted | Q 0.686 to 0.728, fclk/f0 97 to 103 | 0.710, 98.14 | Q 0.709 to 0.710, fclk/f0 98.09 to 98.16 | bq_response |
-| biquad DC gain | 1.9 to 2.1 | 1.997 | 1.996 (ss_hot) | bq_response |
+| biquad Q and clock over f0, fitted | Q 0.686 to 0.728, fclk/f0 97 to 103 | 0.710, 98.16 | Q 0.709 to 0.710, fclk/f0 98.05 to 98.19 | bq_response |
+| biquad DC gain | 1.9 to 2.1 | 1.998 | 1.996 (ss_cold) | bq_response |
 | TIA differential PM | at least 45 deg | 76.9 / 76.1 | 75.0 (slow, ff_hot) | tia_fast, tia_slow |
 | TIA common-mode PM | at least 45 deg | 75.1 / 71.7 | 60.7 (slow, ff_hot) | tia_fast, tia_slow |
 | bias start-up, 1 us and 1 ms ramps | at most 20 us | 0.31 and 0 | 0.53 (ss_cold) | bias_start |
 | least saturation margin at the 10 uA peak, `ref` high and low | at least 50 mV | 109.0 / 67.6 | 55.8 (fast, ss_hot, TIA XMPCP) | headroom |
-| model minus transistors at 5 uA | within +-0.5 dB | 0.012 / 0.000 | -0.013 (slow, ss_hot) | model |
+| model minus transistors at 5 uA | within +-0.5 dB | 0.007 / -0.004 | -0.021 (slow, ss_hot) | model |
 
 The project's own rows check the plan review's cases on the blocks alone. Over the corners the
 mixer load pole lies between 52 and 94 kHz (at most 100 kHz), and the clock non-overlap between
-3.7 and 9.0 ns with a 1.2 to 2.8 ns advance. The 10-sample offset grew from 9.1 mV (fast) and
+3.7 and 9.2 ns with a 1.2 to 2.8 ns advance. The 10-sample offset grew from 9.1 mV (fast) and
 10.6 mV (slow) at the release before, with the wider biquad OTA sinks and the new TIA and mixer.
 
 ### Offset over 100 samples
 
 `make offset-100` runs both dark benches with 100 mismatch samples at ss_cold, the worst corner
 of the 10-sample rows, through `signoff sim signoff/gophase.toml channel_dark_fast
-channel_dark_slow --corner ss_cold --samples 100`. It was run once on commit 00e0a7f (the
-netlists of this release, with the extracted `bq_ota`) and took 168 CPU-minutes.
+channel_dark_slow --corner ss_cold --samples 100`. It was run once on commit d9bc865 (the
+netlists of this release, with the extracted `bq_ota`) and took 105 CPU-minutes, against 168 on
+commit 00e0a7f, whose figures were within 0.02 mV of these.
 
 | range | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
-| fast | 0.52 mV | 3.49 mV | -9.95 mV | 10.99 mV |
-| slow | 0.51 mV | 3.90 mV | -11.19 mV | 12.21 mV |
+| fast | 0.52 mV | 3.49 mV | -9.96 mV | 11.01 mV |
+| slow | 0.51 mV | 3.90 mV | -11.18 mV | 12.20 mV |
 
 The design aims at a 3 sigma of at most 15 mV over these 100 samples, so that a 10-sample mean
 +- 3 sigma stays under 25 mV with good odds.
@@ -123,8 +124,8 @@ dummies (32 MOSFETs and 6 MIM units) and keeps all 346 extracted capacitors.
 ### Crossings
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
-ranges, from `crossings/crossings.toml`, outside CI. The table is from its run on commit 00e0a7f
-with the extracted `bq_ota` (12 CPU-minutes). It ends SIGNOFF OPEN: every row holds at every
+ranges, from `crossings/crossings.toml`, outside CI. The table is from its run on commit d9bc865
+with the extracted `bq_ota` (9 CPU-minutes). It ends SIGNOFF OPEN: every row holds at every
 crossing except the project's 63 dB aim for the fast OTA at ff, 1.62 V and 125 C (62.1 dB, the
 60 dB row holds), which is listed in `signoff/pending` with its attempts.
 
@@ -137,12 +138,12 @@ crossing except the project's 63 dB aim for the fast OTA at ff, 1.62 V and 125 C
 | OTA DC gain, fast / slow | dB | 66.2 / 64.5 | 62.1 / 67.5 | 67.2 / 65.7 | 66.3 / 67.3 |
 | OTA differential PM, fast / slow | deg | 72.6 / 74.4 | 71.5 / 70.0 | 71.9 / 73.9 | 71.4 / 68.8 |
 | OTA common-mode PM, fast / slow | deg | 88.3 / 90.2 | 88.6 / 89.5 | 89.1 / 90.3 | 86.9 / 89.3 |
-| clock non-overlap | ns | 8.20 | 7.01 | 8.20 | 4.96 |
-| clock advance | ns | 2.82 | 2.10 | 2.82 | 1.40 |
-| biquad DC gain | V/V | 1.997 | 1.996 | 1.997 | 1.996 |
-| biquad Q, fclk/f0 | | 0.710, 98.14 | 0.709, 98.18 | 0.710, 98.11 | 0.710, 98.10 |
+| clock non-overlap | ns | 8.36 | 7.07 | 8.36 | 4.99 |
+| clock advance | ns | 2.84 | 2.08 | 2.84 | 1.39 |
+| biquad DC gain | V/V | 1.997 | 1.995 | 1.998 | 1.996 |
+| biquad Q, fclk/f0 | | 0.710, 98.14 | 0.710, 98.04 | 0.710, 98.10 | 0.710, 98.11 |
 | saturation margin at the 10 uA peak, slow / fast | mV | 61.6 / 76.6 | 60.0 / 55.7 | 65.7 / 79.0 | 58.8 / 78.2 |
-| conversion gain, fast, 0.5 and 5 uA | dBOhm | | 95.07, 94.84 | | |
+| conversion gain, fast, 0.5 and 5 uA | dBOhm | | 95.08, 94.84 | | |
 | sum-frequency term, fast | dB | | -57.3 | | |
 | supply current, fast | mA | | 1.15 | | |
 
@@ -165,7 +166,7 @@ tests and the whole sign-off as CI does, run `make test`.
 | command | what it does |
 |---|---|
 | `make` | runs the whole channel at tt in both ranges and prints the conversion gains |
-| `make test` | runs the measurement tests, draws and extracts `bq_ota`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | runs the measurement tests, draws and extracts `bq_ota`, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and each bench's run time |
 | `make layout` | draws `bq_ota` in Magic into `build/gds/bq_ota.gds` |
 | `make extract` | extracts the drawn `bq_ota` and merges its fingers into `build/merged/bq_ota.spice` |
 | `make layout-plot` | redraws `doc/bq_ota_layout.png` with KLayout (`$PYTHON_EXE`) |
@@ -183,7 +184,7 @@ takes its parameters at each corner from block runs in the `model` bench: the TI
 transfers from a 0 to 10 uA photocurrent sweep, the mixer's loaded gain and pole from a 5 uA step
 into its clocked C_g branch (`bq_gin`), each OTA's gain from the loop bench with its CMFB bank
 load and the bias cell, and the biquad capacitors from `cells/bq.spice` with the MIM values at the corner. In the CI
-run of commit 00e0a7f it matched the transistors' 5 uA gain within 0.013 dB at every corner in
+run of commit d9bc865 it matched the transistors' 5 uA gain within 0.021 dB at every corner in
 both ranges. `make sweep` runs the carrier-offset sweep on the model.
 
 The planted faults are a start-up injector left on a stray net
@@ -200,6 +201,7 @@ logic fault, no Icarus reset test and no OpenROAD flow.
 | `make waveform` | the 5 uA output waveform at tt in both ranges |
 | `make plots` | the datasheet plots (installs gnuplot-nox when it is missing) |
 | `make area` | the area estimate from device areas and the drawn `bq_ota` |
+| `make bench-cost` | each bench's run time from the run folders of the last whole sign-off run |
 | `make layout-symmetry` | the extracted capacitance of each p/n pair of `bq_ota`'s nets, failing beyond 3% |
 
 ## Files
@@ -211,32 +213,58 @@ logic fault, no Icarus reset test and no OpenROAD flow.
 | signoff | the configurations (`gophase`, `bq_ota`), the copy of the locked limits, `pending` |
 | layout | the `bq_ota` layout script, the finger merge, the symmetry check and the layout plot |
 | crossings | the configuration of the crossings run and its table script |
-| tests | measurement checks (`measure`), the finger-merge and symmetry checks (`layout`), the model, area, plot and table checks, their known-answer inputs (`cases`), planted faults (`faults`) |
-| doc | datasheet and its configuration (`datasheet.toml`, the waveform and sweep runs), design review, design notes, plots |
+| tests | measurement checks (`measure`), the finger-merge and symmetry checks (`layout`), the model, area, run-time, plot and table checks, their known-answer inputs (`cases`), planted faults (`faults`) |
+| doc | datasheet and its configuration (`datasheet.toml`, the waveform and sweep runs), design review, design notes, plots, the area estimate and the bench run-time table |
 
 ## Run time
 
-A whole `bash .ci/run` in a fresh clone of commit 06ed7d5, with an empty HOME and the 8-core
-machine otherwise idle, took 34 minutes and printed "ci: total CPU time 203 min 22 s (limit 200
-CPU-minutes)", with both configurations SIGNOFF PASS. That is over the budget of 200
-CPU-minutes, and the item is listed in `signoff/pending`. The run of commit 00e0a7f, which shared
-the machine with a three-job offset run, printed 227 min 54 s. On a 2-core machine you should
-expect about 105 minutes. The 100 dark samples are about two fifths of it.
+A whole `bash .ci/run` in a fresh clone of commit d9bc865, with an empty HOME, took 58 minutes
+restricted to two cores (`taskset -c 0,1`, so signoff runs two jobs) and printed "ci: total CPU
+time 112 min 2 s". The other six cores ran the design notes' bench comparisons, `make crossings`
+and `make offset-100` meanwhile. On all eight cores of the otherwise idle machine it took
+16 minutes and printed "ci: total CPU time 100 min 21 s". Both runs ended SIGNOFF PASS for both
+configurations. The same checks took 94 minutes on two cores and 170 to 203 CPU-minutes at
+commit 73a8ec6. The CPU total of one commit varies by
+up to a fifth from run to run, so judge a bench by its own run folders as well.
 
-The CPU time of the longer benches on one thread, from `signoff sim` with up to six runs sharing
-the machine, is given below. The channel, dark and settling figures were measured on the release
-before and the bq_response figures on this one; channel_fast at tt read 151 s on this one. The ota, tia, bias_start, clkgen_phases,
-mixer_pole and headroom benches take under 25 s each.
+`make bench-cost`, which CI runs after the sign-off, prints each bench's run time from the run
+folders of the last whole run (the time from a run's command line to the last write of its log,
+which equals its CPU time on one thread when no more runs than cores share the machine). The
+table is from the eight-core run of commit d9bc865.
 
-| bench | tt | ff_cold |
-|---|---|---|
-| channel_fast | 139 s | 316 s |
-| channel_slow | 147 s | 334 s |
-| dark_nominal_fast (one dark sample) | 41 s | 91 s |
-| dark_nominal_slow (one dark sample) | 49 s | 106 s |
-| bq_response (four tones, 90 us) | 99 s | 251 s |
-| bq_settle | 40 s | 65 s |
+| bench | runs | total (s) | tt, one run (s) | ff_cold, one run (s) |
+|---|---|---|---|---|
+| bias_start | 5 | 5 | 1 | 1 |
+| bq_response | 5 | 332 | 66 | 72 |
+| bq_settle | 5 | 176 | 34 | 34 |
+| channel_dark_fast | 50 | 1268 | 24 | 29 |
+| channel_dark_slow | 50 | 1501 | 29 | 29 |
+| channel_fast | 5 | 420 | 80 | 95 |
+| channel_slow | 5 | 770 | 147 | 141 |
+| clkgen_phases | 5 | 37 | 7 | 9 |
+| dark_nominal_fast | 1 | 31 | 31 | |
+| dark_nominal_slow | 1 | 28 | 28 | |
+| headroom | 10 | 16 | 2 | 2 |
+| mixer_pole | 5 | 2 | 0 | 1 |
+| model | 5 | 691 | 128 | 144 |
+| ota_fast | 5 | 46 | 9 | 9 |
+| ota_slow | 5 | 26 | 5 | 6 |
+| recovery_fast | 2 | 254 | 132 | |
+| recovery_slow | 2 | 141 | 72 | |
+| tia_fast | 5 | 8 | 2 | 2 |
+| tia_noise | 1 | 1 | 1 | |
+| tia_slow | 5 | 10 | 3 | 1 |
 
-ff_cold still costs about twice tt, where it cost two to four times before the clock
-generator's wire loads. The channel and dark benches use the KLU solver, which is about a fifth
-faster there, and the other benches keep the default solver.
+The fault runs (the model at tt and bias_start at every corner) and `bq_ota`'s own configuration
+(its gain row on the block alone, 116 s over five corners, DRC, LVS and extraction) come on top.
+The 100 dark samples are 46 of the 96 CPU-minutes.
+
+Two changes made the difference. Every clocked bench cost about four times as much at ff_cold
+as at the other corners, because the clock generator's minimum-length n devices, with fingers
+of 0.84 to 2 um, made it take four times the Newton iterations at ff and -40 C. Drawn as
+fingers of 0.5 um or less, they cost about the same at ff_cold as elsewhere. The channel, dark, recovery,
+bq_response and model decks then run with `.options trtol=20` (default 7), which cuts them by a
+quarter to a half. It is used only where every figure moved by under 5% of its distance to the
+row's limit at tt and at the bench's worst corner (the table is in `doc/design_notes.md`), so
+bq_settle and channel_slow keep the default. The channel and dark benches use the KLU solver,
+which is about a fifth faster there, and the other benches keep the default solver.

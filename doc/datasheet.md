@@ -27,7 +27,7 @@ SystemVerilog model with its parameters taken from block runs at the same corner
 
 Every figure below was measured with `ref` and `clk` driven through 1 kohm from sources with
 1 ns edges, and `speed` through 10 kohm. Faster edges are fine, while edges slower than a few
-nanoseconds eat into the biquad's non-overlap (3.7 to 9 ns over the corners) and were not tested.
+nanoseconds eat into the biquad's non-overlap (3.7 to 9.2 ns over the corners) and were not tested.
 gophase has no power-down input: its bias runs whenever vdd is up, so you power it down by
 removing vdd.
 
@@ -104,12 +104,12 @@ point to where its slope is lower.
 
 ### Offset over 100 samples
 
-`make offset-100` at ss_cold, run once on commit 00e0a7f (transistors, extracted `bq_ota`):
+`make offset-100` at ss_cold, run once on commit d9bc865 (transistors, extracted `bq_ota`):
 
 | range | mean (mV) | sigma (mV) | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
-| fast | 0.52 | 3.49 | -9.95 | 10.99 |
-| slow | 0.51 | 3.90 | -11.19 | 12.21 |
+| fast | 0.52 | 3.49 | -9.96 | 11.01 |
+| slow | 0.51 | 3.90 | -11.18 | 12.20 |
 
 ### Recovery
 

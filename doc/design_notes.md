@@ -234,56 +234,65 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   same figures, but ran bq_settle ten times slower and read 0.034% there against 0.007%. Only the
   channel and dark benches select it.
 
+- A deck taken from a signoff run folder and run by hand with plain `ngspice -b run.sp` misses
+  the start-up file that signoff writes (`ngbehavior=hsa` among others). Dark sample 1 of the fast
+  range at tt from the CI run of commit d9bc865 read 6.941 mV that way and 2.512 mV with
+  `SPICE_USERINIT_DIR` set to the configuration's `spice` folder, as signoff gives it. Every
+  comparison here was run through `signoff sim` or with that variable set.
+
 ### Time-step tolerance
 
 A whole two-core CI run took 94 minutes, so the benches were checked with `.options trtol=20`
 (default 7). Each bench was run at both settings through `signoff sim`, at tt and at its worst
 or slowest corner (tt and ss_hot for the recovery rows, which run only there), on mismatch
-samples 1 and 2 where the bench has samples, with the clock generator's n devices split into
-fingers (the table below was taken with its p drivers split too and the advance stage at L 1.25,
-see the clock generator's notes). A figure's change is judged against its own distance to the row's
-nearest limit, and the setting is kept only where every change is under 5% of that distance.
-For the offset rows that distance is taken as the whole row's margin, 10.1 mV (fast) and
-8.6 mV (slow), from the worst corner of the last whole run.
+samples 1 and 2 where the bench has samples, with the clock generator as it now stands. A
+figure's change is judged against its own distance to the row's nearest limit, and the setting
+is kept only where every change is under 5% of that distance. For the offset rows that
+distance is taken as the whole row's margin, 10.1 mV (fast) and 8.6 mV (slow), from the worst
+corner of the last whole run.
 
 | bench | figure | corner | default | trtol=20 | change, % of its margin |
 |---|---|---|---|---|---|
-| channel_fast | conv_gain_db, 0.5 / 5 uA | tt | 95.928 / 96.164 | 95.932 / 96.172 | 0.9 / 2.4 |
-| channel_fast | conv_gain_db, 0.5 / 5 uA | ff_cold | 94.783 / 94.913 | 94.790 / 94.918 | 0.5 / 0.4 |
-| channel_fast | sum_rel_db | tt, ff_cold | -59.20, -56.46 | -59.21, -56.45 | 0.0, 0.0 |
-| channel_fast | idd_ma | tt | 0.8155 | 0.8165 | 0.3 |
-| channel_slow | conv_gain_db, 0.5 / 5 uA | tt | 95.768 / 96.058 | 95.771 / 96.029 | 1.1 / 6.6 |
-| channel_slow | conv_gain_db, 0.5 / 5 uA | ff_cold | 94.574 / 94.761 | 94.561 / 94.729 | 1.2 / 2.5 |
-| channel_dark_fast | offset_mv, samples 1 / 2 | tt | 2.489 / -2.786 | 2.523 / -2.807 | 0.3 / 0.2 |
-| channel_dark_fast | offset_mv, samples 1 / 2 | ss_cold | 2.588 / -3.206 | 2.549 / -3.147 | 0.4 / 0.6 |
-| channel_dark_fast | offset_mv, samples 1 / 2 | ff_cold | 2.658 / -2.727 | 2.664 / -2.680 | 0.1 / 0.5 |
-| channel_dark_slow | offset_mv, samples 1 / 2 | tt | 2.705 / -3.502 | 2.717 / -3.491 | 0.1 / 0.1 |
-| channel_dark_slow | offset_mv, samples 1 / 2 | ss_cold | 2.752 / -3.955 | 2.763 / -3.932 | 0.1 / 0.3 |
-| channel_dark_slow | offset_mv, samples 1 / 2 | ff_cold | 2.878 / -3.420 | 2.868 / -3.415 | 0.1 / 0.1 |
-| model | gain_err_fast_db | tt, ff_cold | 0.0110, 0.0142 | 0.0068, 0.0074 | 0.9, 1.4 |
-| model | gain_err_slow_db | tt, ff_cold | -0.0002, -0.0054 | -0.0105, 0.0091 | 2.1, 3.0 |
-| bq_response | bq_q | tt, ff_cold | 0.70952, 0.70915 | 0.70980, 0.70951 | 1.5, 1.9 |
-| bq_response | bq_f0_ratio | tt, ff_cold | 98.116, 98.087 | 98.150, 98.084 | 3.0, 0.3 |
-| bq_response | bq_dc_gain | tt, ff_cold | 1.9969, 1.9959 | 1.9978, 1.9978 | 0.9, 2.0 |
-| recovery_fast | overrange, ref_stop, clk_stop (us) | tt | 23.08, 29.50, 11.62 | 23.10, 29.54, 11.68 | 0.1, 0.2, 0.1 |
-| recovery_fast | overrange, ref_stop, clk_stop (us) | ss_hot | 20.48, 30.48, 2.78 | 20.44, 30.46, 2.76 | 0.1, 0.1, 0.0 |
-| recovery_slow | to_fast, to_slow (us) | tt | 29.08, 136.2 | 29.28, 140.4 | 0.8, 1.6 |
-| recovery_slow | to_fast, to_slow (us) | ss_hot | 30.08, 138.3 | 30.28, 139.9 | 0.9, 0.6 |
+| channel_fast | conv_gain_db, 0.5 / 5 uA | tt | 95.928 / 96.163 | 95.933 / 96.173 | 1.2 / 3.0 |
+| channel_fast | conv_gain_db, 0.5 / 5 uA | ff_cold | 94.784 / 94.911 | 94.789 / 94.917 | 0.4 / 0.4 |
+| channel_fast | sum_rel_db | tt, ff_cold | -59.20, -56.45 | -59.21, -56.51 | 0.0, 0.2 |
+| channel_fast | idd_ma | tt | 0.8154 | 0.8162 | 0.2 |
+| channel_slow | conv_gain_db, 0.5 / 5 uA | tt | 95.763 / 96.044 | 95.771 / 96.029 | 3.0 / 3.3 |
+| channel_slow | conv_gain_db, 0.5 / 5 uA | ff_cold | 94.572 / 94.721 | 94.567 / 94.731 | 0.5 / 0.8 |
+| channel_dark_fast | offset_mv, samples 1 / 2 | tt | 2.497 / -2.769 | 2.512 / -2.770 | 0.1 / 0.0 |
+| channel_dark_fast | offset_mv, samples 1 / 2 | ss_cold | 2.592 / -3.205 | 2.548 / -3.095 | 0.4 / 1.1 |
+| channel_dark_fast | offset_mv, samples 1 / 2 | ff_cold | 2.643 / -2.726 | 2.635 / -2.729 | 0.1 / 0.0 |
+| channel_dark_slow | offset_mv, samples 1 / 2 | tt | 2.705 / -3.514 | 2.713 / -3.491 | 0.1 / 0.3 |
+| channel_dark_slow | offset_mv, samples 1 / 2 | ss_cold | 2.782 / -3.951 | 2.794 / -3.946 | 0.1 / 0.1 |
+| channel_dark_slow | offset_mv, samples 1 / 2 | ff_cold | 2.855 / -3.442 | 2.866 / -3.427 | 0.1 / 0.2 |
+| model | gain_err_fast_db | tt, ff_cold | 0.0107, 0.0133 | 0.0068, 0.0085 | 0.8, 1.0 |
+| model | gain_err_slow_db | tt, ff_cold | 0.0045, -0.0017 | -0.0043, 0.0000 | 1.8, 0.3 |
+| bq_response | bq_q | tt, ff_cold | 0.70958, 0.70912 | 0.70981, 0.70939 | 1.3, 1.4 |
+| bq_response | bq_f0_ratio | tt, ff_cold | 98.108, 98.082 | 98.161, 98.082 | 4.8, 0.0 |
+| bq_response | bq_dc_gain | tt, ff_cold | 1.9970, 1.9960 | 1.9979, 1.9980 | 0.9, 2.1 |
+| recovery_fast | overrange, ref_stop, clk_stop (us) | tt | 23.10, 29.50, 11.62 | 23.10, 29.54, 11.70 | 0.0, 0.2, 0.2 |
+| recovery_fast | overrange, ref_stop, clk_stop (us) | ss_hot | 20.50, 30.48, 2.78 | 20.46, 30.46, 2.76 | 0.1, 0.1, 0.0 |
+| recovery_slow | to_fast, to_slow (us) | tt | 29.12, 136.0 | 29.40, 133.4 | 1.2, 1.0 |
+| recovery_slow | to_fast, to_slow (us) | ss_hot | 30.08, 138.4 | 30.28, 139.7 | 0.9, 0.5 |
 | bq_settle | settle_err_pct | tt, ss_hot | 0.0032, 0.0070 | 0.26, 0.20 | kept at the default |
 
-channel_slow keeps the default, because its 5 uA gain at tt moved by 6.6%, and so does
-bq_settle, whose error grew eighty-fold (compared on the clock generator before the change
-below). With ten runs sharing eight cores, the dark runs took a fifth to a half less time,
-channel_fast a quarter to two fifths less, the recovery runs two fifths less, and bq_response and the model up to a
-sixth less. The model bench's slow
-transistor run also used a 20 ns print step over 480 us, which capped its time step at 20 ns and
-wrote 41331 time points; it now uses 160 ns, as channel_slow does, and writes 14676 at tt.
+Every bench takes the setting except bq_settle, whose error grew eighty-fold (compared on the
+clock generator before the change below), and channel_slow. channel_slow passes here, but on
+the clock generator with its p drivers also split it moved its 5 uA gain at tt by 0.029 dB,
+6.6% of that figure's distance to its limit, so it keeps the default. bq_response's fitted
+clock over f0 at tt moved by 4.8%, the nearest to the rule. With six comparison runs on six
+cores and a CI run on the other two, the dark, channel_fast and recovery runs took 27% to 46%
+less time at trtol=20, and bq_response and the model a quarter to a third less.
 
-Before the clock generator's fingers were split (see the clock generator's notes), the same
+The model bench's slow transistor run also used a 20 ns print step over 480 us, which capped its
+time step at 20 ns and wrote 41331 time points. It now uses 160 ns, as channel_slow does, and
+writes 14676 at tt.
+
+Before the clock generator's n fingers were split (see the clock generator's notes), the same
 comparison found no saving at ff_cold, where the generator's Newton iterations set the cost, and
 dark offsets at ff_cold that moved by up to 0.42 mV. A run with reltol of 1e-4 and trtol of 1
 showed then that both settings were 0.2 to 0.3 mV off at ff_cold. With the split fingers the
-offsets at ff_cold move by at most 0.05 mV.
+offsets at ff_cold move by at most 0.02 mV.
 
 Device bypass (`.options bypass=1`) was tried with trtol=20 and rejected. It moved a tt dark
 sample from 2.51 to 1.90 mV and saved nothing measurable.
