@@ -95,17 +95,16 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
 - Every clocked bench still cost about four times as much at ff_cold as at the other corners
   (a dark sample 116 s against 25 to 31 s in the CI run of commit e66ba98), and a looser
   time-step tolerance saved nothing there. The cause was the minimum-length nfet_01v8 at ff and
-  -40 C. A lone inverter with a 2 um n device, driven by a 3 ns ramp, took 19604 Newton
-  iterations over 20 us at ff_cold against 8729 at tt, and the same device as four 0.5 um fingers
-  took 8789. The generator alone, with the phase drivers' n devices as one 2 um finger, took
-  94542 iterations at ff_cold against 22196 at tt. The drivers' n devices are now drawn as four
+  -40 C. With trtol=20 over 20 us, a lone inverter with a 2 um n device, driven by a 3 ns ramp,
+  took 19604 Newton iterations at ff_cold against 8729 at tt, and the same inverter with both
+  devices as four fingers took 8789. The generator alone, with the phase drivers' n devices as
+  one 2 um finger, took 94542 iterations at ff_cold against 22196 at tt. The drivers' n devices are now drawn as four
   fingers and the n devices of the squaring and steering gates as two, which brought the
   generator to 22763 iterations at ff_cold against 20476 at tt. With the drivers' p devices also
   split, a dark sample at ff_cold took 47078 iterations (38 s) against 41876 at tt, but the
   biquad's settling error at ss_cold rose from 0.066% to 0.09% (V1 0.085%, output 0.091%), so the
-  p devices stay one finger. The extra drain perimeter of the n fingers raised the advance at
-  ss_cold from 2.83 to 2.95 ns, near its 3 ns ceiling, and the advance stage was shortened from
-  L 1.35 to L 1.3. That gives 1.21 to 2.84 ns of advance and 3.71 to 9.17 ns of non-overlap over
+  p devices stay one finger. The split n fingers raised the advance at ss_cold from 2.83 to about
+  2.95 ns, near its 3 ns ceiling, and the advance stage was shortened from L 1.35 to L 1.3. That gives 1.21 to 2.84 ns of advance and 3.71 to 9.17 ns of non-overlap over
   the corners, and 0.066% settling error at ss_cold, as before. L 1.25 gave 0.081%.
 
 ## Biquad
@@ -277,7 +276,7 @@ corner of the last whole run.
 | bq_settle | settle_err_pct | tt, ss_hot | 0.0032, 0.0070 | 0.26, 0.20 | kept at the default |
 
 Every bench takes the setting except bq_settle, whose error grew eighty-fold (compared on the
-clock generator before the change below), and channel_slow. channel_slow passes here, but on
+clock generator before its fingers were split), and channel_slow. channel_slow passes here, but on
 the clock generator with its p drivers also split it moved its 5 uA gain at tt by 0.029 dB,
 6.6% of that figure's distance to its limit, so it keeps the default. bq_response's fitted
 clock over f0 at tt moved by 4.8%, the nearest to the rule. With six comparison runs on six
