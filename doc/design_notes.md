@@ -293,8 +293,14 @@ dark offsets at ff_cold that moved by up to 0.42 mV. A run with reltol of 1e-4 a
 showed then that both settings were 0.2 to 0.3 mV off at ff_cold. With the split fingers the
 offsets at ff_cold move by at most 0.02 mV.
 
-Device bypass (`.options bypass=1`) was tried with trtol=20 and rejected. It moved a tt dark
-sample from 2.51 to 1.90 mV and saved nothing measurable.
+Three other savings were tried on the clock generator before the split and left out. Device
+bypass (`.options bypass=1`) with trtol=20 moved a tt dark sample from 2.51 to 1.90 mV and saved
+nothing measurable. Gear integration with trtol=20 cut a dark run's iterations at ff_cold by a
+fifth but moved an ff_cold offset by 0.47 mV, 4.6% of the margin. Dark windows ending at 35 us
+(fast) and 240 us (slow) with trtol=20 moved an ff_cold offset by 0.53 mV against the default,
+5.2% of the margin. Delay stages built as an RC or at L 0.5 with a load capacitor still took
+52 to 83 thousand iterations at ff_cold in the generator alone, because their slow edges drove
+the same wide n fingers.
 
 The planted faults do not depend on the setting. The start-up fault is caught by bias_start,
 and the mixer-load fault by the model's own gain, whose parameters come from the front-end and
