@@ -61,16 +61,17 @@ foreach bench $benches {
     set runs [lsort [glob -nocomplain -types d -directory $bench *]]
     if {[llength $runs] == 0} { fail "[file tail $bench] holds no run folders" }
     set total 0
-    set line ""
+    set entries {}
     foreach run $runs {
         set seconds [run_time $run]
         incr total $seconds
-        dict lappend times [file tail $bench] [list [file tail $run] $seconds]
+        lappend entries [list [file tail $run] $seconds]
     }
+    set line ""
     foreach corner $corners {
         set sum 0
         set found 0
-        foreach entry [dict get $times [file tail $bench]] {
+        foreach entry $entries {
             lassign $entry name seconds
             if {[in_corner $name $corner]} {
                 incr sum $seconds

@@ -39,7 +39,7 @@ check sample_mean [regexp {\| dark \| 3 \| 110 \| 50 \| \|} $log] $log
 check command_bench [regexp {\| model \| 1 \| 30 \| 30 \| \|} $log] $log
 check known_total [regexp {total 490 s \(8\.2 CPU-minutes\) over 6 runs} $log] $log
 
-# named corners in the other order, and one that is a prefix of none
+# named corners in the other order
 set log [cost $spec ss_cold tt]
 check corner_order [regexp {\| dark \| 3 \| 110 \| 10 \| 50 \|} $log] $log
 
