@@ -92,7 +92,7 @@ units fill four short common-centroid rows, the tail and the loads share two row
 both ends, the PMOS cascodes flank the pair, and the twelve CMFB capacitors are one 25 fF MIM unit
 with a dummy at each group end and their switches beneath. The two halves are mirrored about one
 vertical axis, with a vss track between the p and n trunks. The cell is 79.96 x 124.5 um
-(`bq_ota.area_um2` = 9953, aspect 1.56). `signoff/bq_ota.toml` passes DRC (the KLayout deck and
+(`bq_ota.area_um2` = 9953 in the eight-core CI run of commit d9bc865, aspect 1.56). `signoff/bq_ota.toml` passes DRC (the KLayout deck and
 Magic), LVS, and the OTA gain row on Magic's own extraction at all five corners, with the OTA
 biased from sources at the bias cell's typical levels because that configuration holds no other
 block.
@@ -100,7 +100,8 @@ block.
 ![bq_ota layout](doc/bq_ota_layout.png)
 
 `make layout-symmetry` prints the extracted capacitance of each p/n pair of nets, summed over
-every extracted capacitor on the net, and fails beyond 3%. On the committed layout:
+every extracted capacitor on the net, and fails beyond 3%. Its run on the layout of commit
+5dba379 printed:
 
 | pair | p (fF) | n (fF) | difference |
 |---|---|---|---|
