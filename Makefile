@@ -39,6 +39,7 @@ measure-tests:
 	tclsh tests/measure/bq_response_measure.tcl
 	tclsh tests/measure/headroom_measure.tcl
 	tclsh tests/measure/recovery_measure.tcl
+	tclsh tests/measure/column_measure.tcl
 	tclsh tests/layout/merge_fingers_test.tcl
 	tclsh tests/layout/symmetry_test.tcl
 	tclsh tests/plots/conv_gain_data_test.tcl
