@@ -6,7 +6,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 SIM := signoff sim $(CONFIG)
 JOBS ?= $(shell nproc)
 
-.PHONY: all channel test measure-tests signoff pending clean layout layout-plot extract offset-100 layout-symmetry crossings waveform plots gnuplot-tool sweep area bench-cost
+.PHONY: all channel test measure-tests signoff pending clean layout layout-plot extract offset-100 layout-symmetry crossings waveform plots gnuplot-tool sweep area bench-cost column-slow column-ss-hot column-overrange column-open-phase
 
 # Run the whole channel at tt in both ranges and print the conversion gains.
 all: channel
@@ -100,6 +100,36 @@ crossings: extract
 	echo "---- figures at each crossing ----"; \
 	tclsh crossings/table.tcl build/crossings/spec/values.csv || status=1; \
 	exit $$status
+
+# Run the column outside CI with two mismatch draws: the slow range at tt, the fast range at
+# ss_hot and the aggressor at a 10 uA overrange at tt.
+COLUMN ?= build/column
+column-slow column-ss-hot column-overrange: extract
+	@mkdir -p $(COLUMN); set -o pipefail; \
+	case $@ in \
+	    column-slow) bench=column_slow; corner=tt ;; \
+	    column-ss-hot) bench=column_fast; corner=ss_hot ;; \
+	    column-overrange) bench=column_overrange; corner=tt ;; \
+	esac; \
+	signoff sim doc/column.toml $$bench --corner $$corner -j 2 --out $(COLUMN)/$@ | tee $(COLUMN)/$@.log \
+	    | grep -E "^(row|$$bench)"; \
+	grep -q "xtalk_worst_db=\|recovery_worst_us=" $(COLUMN)/$@.log \
+	    || { echo "make: $@ printed no cross-talk or recovery figure"; exit 1; }
+
+# Run the column with victim 3's phase line open, in a patched copy of the tree, and fail unless
+# the column rows fail on it.
+column-open-phase: extract
+	@rm -rf $(COLUMN)/open_phase; mkdir -p $(COLUMN)/open_phase/build; set -o pipefail; \
+	git ls-files | tar -cf - -T - | tar -xf - -C $(COLUMN)/open_phase; \
+	cp -r build/gds build/merged $(COLUMN)/open_phase/build/; \
+	cd $(COLUMN)/open_phase && patch -p1 < tests/faults/column_phase_open.patch || exit 1; \
+	signoff sim signoff/gophase.toml column_fast --corner tt -j 2 --out run | tee ../open_phase.log | grep -E "^row"; \
+	if grep -qE "^row column_(xtalk|gain_3), met" ../open_phase.log; then \
+	    echo "make: a column row was met with victim 3's phase line open"; exit 1; \
+	fi; \
+	grep -qE "^row column_xtalk" ../open_phase.log && grep -qE "^row column_gain_3" ../open_phase.log \
+	    || { echo "make: the open phase line run printed no column rows"; exit 1; }; \
+	echo "make: the column rows fail with victim 3's phase line open"
 
 # Run the channel over the dark-to-5 uA step at tt in both ranges and keep its output (outside CI).
 WAVEFORM ?= build/waveform

@@ -7,7 +7,7 @@ Vdd vdd 0 PWL(0 0 {tramp} {vdd})
 Vspeed speed_drive 0 PWL(0 0 {tramp} {vdd})
 Rspeed speed_drive speed 1k
 
-Xdut vdd 0 speed ib_tia ib_ota1 ib_ota2 iz_mix vocm_tia vcm_in vcm_out bias
+Xdut vdd 0 speed ib_tia ib_ota1 ib_ota2 iz_mix vocm_tia vcm_in vcm_out bias_blocks
 
 * Load the current outputs with diodes
 Vtia ib_tia tia_load 0

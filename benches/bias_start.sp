@@ -1,3 +1,4 @@
 * bias start-up from a supply ramp
+.include bias_blocks.inc
 .include bias_start.inc
 .end

@@ -1,6 +1,7 @@
 * biquad alone, DC gain, f0 and Q from four tones
 .param fclk=4meg fbase={fclk/200} tsettle=40u vdc=0.05 vtone=0.04
 .include ../cells/bq.spice
+.include bias_blocks.inc
 
 * Keep the default solver. KLU ran a fifth faster but at ff_hot left a 0.5 mV wander on the held
 * outputs, which took 10% off the 2 f0 tone.
@@ -11,7 +12,7 @@ Vdd vdd 0 PWL(0 0 2u {vdd})
 * bias currents and references from the bias cell, fast range
 Vspd spds 0 PWL(0 0 2u {vdd})
 Rspd spds speed 10k
-Xbias vdd 0 speed ib_tia ib1 ib2 iz_mix vocm_tia vcm_in vcm_out bias
+Xbias vdd 0 speed ib_tia ib1 ib2 iz_mix vocm_tia vcm_in vcm_out bias_blocks
 * the TIA and mixer bias inputs, as their diodes load them
 XMdt ib_tia ib_tia 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMdz iz_mix iz_mix 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58

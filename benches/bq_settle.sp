@@ -1,6 +1,7 @@
 * biquad settling, fast range
 .param fclk=4meg fc=200k tstep=5u
 .include ../cells/bq.spice
+.include bias_blocks.inc
 
 * supply from 0 V
 Vdd vdd 0 PWL(0 0 2u {vdd})
@@ -8,7 +9,7 @@ Vdd vdd 0 PWL(0 0 2u {vdd})
 * bias currents and references from the bias cell, fast range
 Vspd spds 0 PWL(0 0 2u {vdd})
 Rspd spds speed 10k
-Xbias vdd 0 speed ib_tia ib1 ib2 iz_mix vocm_tia vcm_in vcm_out bias
+Xbias vdd 0 speed ib_tia ib1 ib2 iz_mix vocm_tia vcm_in vcm_out bias_blocks
 * the TIA and mixer bias inputs, as their diodes load them
 XMdt ib_tia ib_tia 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMdz iz_mix iz_mix 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58

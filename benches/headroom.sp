@@ -1,6 +1,6 @@
 * front-end headroom at the 10 uA peak
 .param speed=1
-.include ../cells/gophase.spice
+.include bias_blocks.inc
 
 * supply from 0 V
 Vdd vdd 0 PWL(0 0 5u {vdd})
@@ -14,7 +14,7 @@ Cpd pd 0 2p
 Cpdd pdd 0 2p
 Ipd pd 0 PWL(0 0 10u 0 20u 10u)
 
-Xb vdd 0 sp ibt ib1 ib2 iz vocm vcmi vcmo bias
+Xb vdd 0 sp ibt ib1 ib2 iz vocm vcmi vcmo bias_blocks
 Xt vdd 0 pd pdd tp tn ibt vocm tia
 Xm vdd 0 tp tn ref mp mn iz mixer
 

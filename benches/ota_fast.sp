@@ -1,4 +1,5 @@
 * bq_ota loop stability, fast range
+.include bias_blocks.inc
 .param speed=1 period=250n
 .include ota_bias.inc
 .include ota_loops.inc

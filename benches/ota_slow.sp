@@ -1,4 +1,5 @@
 * bq_ota loop stability, slow range
+.include bias_blocks.inc
 .param speed=0 period=2u
 .include ota_bias.inc
 .include ota_loops.inc

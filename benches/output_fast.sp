@@ -3,6 +3,7 @@
 * Hold the 0.5 uA level of the shared body for 10 ns only, so that the tone steps from dark to 5 uA.
 .param t1=40u t2=40.02u t3=85u tavg=5u
 .include ../cells/gophase.spice
+.include ../cells/channel.spice
 .include ../cells/bq.spice
 .include channel.inc
 .options klu

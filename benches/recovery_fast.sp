@@ -4,6 +4,7 @@
 * keep the fast range for the whole run
 .param fc1=200k s1=1 ts1=1 ts2=2
 .include ../cells/gophase.spice
+.include ../cells/channel.spice
 .include ../cells/bq.spice
 .include recovery.inc
 

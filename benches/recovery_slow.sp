@@ -2,6 +2,7 @@
 .param fc0=25k fclk0=500k s0=0 fc1=200k fclk1=4meg s1=1
 .param ton=40u ts1=320u ts2=360u tstop=580u
 .include ../cells/gophase.spice
+.include ../cells/channel.spice
 .include ../cells/bq.spice
 .include recovery.inc
 

@@ -1,4 +1,5 @@
 * TIA input-referred current noise
+.include bias_blocks.inc
 
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
@@ -7,7 +8,7 @@ Vspd spds 0 dc {vdd}
 Rspd spds speed 10k
 
 * bias the TIA from its bias cell, unused outputs loaded by their diodes
-Xbias vdd 0 speed ibs ib1 ib2 iz vocm vcmi vcmo bias
+Xbias vdd 0 speed ibs ib1 ib2 iz vocm vcmi vcmo bias_blocks
 XMd1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=6 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
 XMd2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=6 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
 XMdz iz iz 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58

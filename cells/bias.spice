@@ -1,5 +1,5 @@
 * gophase bias and references
-.subckt bias vdd vss speed ib_tia ib_ota1 ib_ota2 iz_mix vocm_tia vcm_in vcm_out
+.subckt bias vdd vss vocm_tia vcm_in vcm_out igm1 iz1 igm2 iz2 igm3 iz3 igm4 iz4
 
 * Generate the constant-gm current
 * Every PMOS mirror device below is a copy of the 2.5 uA unit XMP1
@@ -16,30 +16,6 @@ XMS2 start nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58
 XMS3A start vss pull_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; weak pull-up, about 0.5 uA
 XMS3B pull_up vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; stacked because the L = 20 bin fails at ss
 
-* Buffer the speed input with minimum inverters
-XMI1P speed_bar speed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMI1N speed_bar speed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMI2P speed_buf speed_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMI2N speed_buf speed_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-
-* Switch the slow-range legs
-* The mirror gates are switched, not the drains, because a drain switch has too little V_SG at 1.62 V
-XMTN pbias speed_buf pbias_switched vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; pass, carries no DC current
-XMTP pbias speed_bar pbias_switched vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; pass, lvt so it conducts at ss cold
-XMTOFF pbias_switched speed_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42 ; parks the legs off
-
-* Source the TIA bias
-XMTIA0 ib_tia pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMTIA ib_tia pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=3 as=3.48 ad=3.48 ps=25.74 pd=25.74 ; 3 units
-
-* Source the first OTA bias
-XMOTA10 ib_ota1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; 1.25 units, 3.1 uA left in the slow range
-XMOTA1 ib_ota1 pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 nf=3 as=4.35 ad=4.35 ps=31.74 pd=31.74 ; 3.75 units, 12.5 uA in all for gm against the CMFB bank load
-
-* Source the second OTA bias
-XMOTA20 ib_ota2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58 ; 1.25 units, 3.1 uA left in the slow range
-XMOTA2 ib_ota2 pbias_switched vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 nf=3 as=4.35 ad=4.35 ps=31.74 pd=31.74 ; 3.75 units, 12.5 uA in all for gm against the CMFB bank load
-
 * Generate the V_GS over R current
 * Follower XMVB holds V_GS of XMVA across R2 and returns the R2 current to the I_Z summing diode
 XMVBIAS vgs_drive pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; one unit into XMVA
@@ -52,8 +28,21 @@ XCCOMP vgs_drive vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 ; 0.5 pF dominant 
 XMSUM iz_sum nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; constant-gm part, copy of XMN1
 XMZ iz_sum iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32 ; 4 units
 
-* Source the mixer I_Z
-XMIZ iz_mix iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32 ; 4 units
+* Turn I_Z into a sink reference
+XMZC iz_n iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16 ; 2 units, half of I_Z
+XMZN iz_n iz_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16 ; diode that the sinks below copy
+
+* Sink one pair of references for each channel
+* A channel mirrors them from its own supply, so the drop along a column's vdd moves no block current.
+* Outputs of an unused channel are tied to vss and then carry no current.
+XMG1 igm1 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=2 as=1.1 ad=1.1 ps=8.76 pd=8.76 ; two copies of XMN1, 5% narrower for their higher V_DS
+XMZ1 iz1 iz_n vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=2 as=1.1 ad=1.1 ps=8.76 pd=8.76 ; half of I_Z, 5% narrower for the higher V_DS
+XMG2 igm2 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=2 as=1.1 ad=1.1 ps=8.76 pd=8.76
+XMZ2 iz2 iz_n vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=2 as=1.1 ad=1.1 ps=8.76 pd=8.76
+XMG3 igm3 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=2 as=1.1 ad=1.1 ps=8.76 pd=8.76
+XMZ3 iz3 iz_n vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=2 as=1.1 ad=1.1 ps=8.76 pd=8.76
+XMG4 igm4 nbias vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=2 as=1.1 ad=1.1 ps=8.76 pd=8.76
+XMZ4 iz4 iz_n vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=2 nf=2 as=1.1 ad=1.1 ps=8.76 pd=8.76
 
 * Build the TIA output common mode
 XMOC vocm_tia iz_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32 ; 4 units
@@ -82,8 +71,8 @@ XCOUT3 vcm_out vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * Add wire loads
 Cwpbias pbias vss 5f
-Cwpbias_switched pbias_switched vss 8f
 Cwnbias nbias vss 3f
 Cwiz_sum iz_sum vss 3f
+Cwiz_n iz_n vss 3f
 Cwvgs_top vgs_top vss 2f
 .ends bias

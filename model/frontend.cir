@@ -6,7 +6,7 @@ Vspd spds 0 DC {speed*vdd} PWL(0 0 5u {speed*vdd})
 Rspd spds speed 10k
 
 * bias cell, the OTA bias outputs loaded by their diodes
-Xbias vdd 0 speed ib_tia ib1 ib2 iz vocm_tia vcm_in vcm_out bias
+Xbias vdd 0 speed ib_tia ib1 ib2 iz vocm_tia vcm_in vcm_out bias_blocks
 XMd1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=6 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
 XMd2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=6 nf=2 as=2.32 ad=2.32 ps=17.16 pd=17.16
 
