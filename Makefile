@@ -6,7 +6,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 SIM := signoff sim $(CONFIG)
 JOBS ?= $(shell nproc)
 
-.PHONY: all channel test measure-tests signoff pending clean layout layout-plot extract offset-100 layout-symmetry crossings waveform plots gnuplot-tool sweep area bench-cost
+.PHONY: all channel test measure-tests signoff pending clean layout layout-plot extract offset-100 layout-symmetry crossings waveform powerup plots gnuplot-tool sweep area bench-cost
 
 # Run the whole channel at tt in both ranges and print the conversion gains.
 all: channel
@@ -39,6 +39,7 @@ measure-tests:
 	tclsh tests/measure/bq_response_measure.tcl
 	tclsh tests/measure/headroom_measure.tcl
 	tclsh tests/measure/recovery_measure.tcl
+	tclsh tests/measure/powerup_measure.tcl
 	tclsh tests/layout/merge_fingers_test.tcl
 	tclsh tests/layout/symmetry_test.tcl
 	tclsh tests/plots/conv_gain_data_test.tcl
@@ -107,6 +108,20 @@ waveform: extract
 	signoff sim doc/datasheet.toml output_fast output_slow --corner tt -j 2 --out $(WAVEFORM)
 	cp $(WAVEFORM)/spec/output_fast/tt/output.dat $(WAVEFORM)/fast.dat
 	cp $(WAVEFORM)/spec/output_slow/tt/output.dat $(WAVEFORM)/slow.dat
+
+# Run the channel from a 1 us and a 1 ms supply ramp at tt and ss_cold in both ranges and print
+# its power-up figures (outside CI). Every run must print every figure.
+POWERUP ?= build/powerup
+POWERUP_FIGURES := ramp_us powerup_us after_ramp_us settled_mv vcm_out_us vocm_tia_us bias_us
+powerup: extract
+	@mkdir -p $(POWERUP); set -o pipefail; \
+	signoff sim doc/datasheet.toml powerup_fast powerup_slow --corner tt,ss_cold --at tramp=1u,1m \
+	    -j $(JOBS) --out $(POWERUP)/run | tee $(POWERUP)/run.log || exit 1; \
+	for figure in $(POWERUP_FIGURES); do \
+	    count=$$(grep -cE "^powerup_(fast|slow) .*[:,] $$figure=[-+.0-9]" $(POWERUP)/run.log); \
+	    [ "$$count" -eq 8 ] || { echo "make: $$figure was printed by $$count of the 8 power-up runs"; exit 1; }; \
+	done; \
+	echo "make: every power-up run printed its figures"
 
 # Estimate the channel's area from its device areas and the drawn bq_ota of the last whole run.
 area:
