@@ -9,7 +9,7 @@
 M1 d g s b nstand w={w*nf*1u} l={l*1u}
 .ends sky130_fd_pr__nfet_01v8
 
-.subckt bias vdd vss speed ib_tia ib_ota1 ib_ota2 iz_mix vocm_tia vcm_in vcm_out
+.subckt bias_blocks vdd vss speed ib_tia ib_ota1 ib_ota2 iz_mix vocm_tia vcm_in vcm_out
 Iot vdd ib_tia 10u
 Io1 vdd ib_ota1 10u
 Io2 vdd ib_ota2 10u
@@ -19,7 +19,7 @@ Rt ib_tia vss 50k
 Vt vocm_tia vss 1.0
 Vi vcm_in vss 0.55
 Vo vcm_out vss 0.9
-.ends bias
+.ends bias_blocks
 
 .subckt tia vdd vss pd pdd outp outn ib vocm
 Vh h pd DC 0

@@ -7,7 +7,7 @@
 .subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 nf=1 as=0 ad=0 ps=0 pd=0
 M1 d g s b nstand w={w*nf*1u} l={l*1u}
 .ends sky130_fd_pr__nfet_01v8
-.subckt bias vdd vss speed ib_tia ib_ota1 ib_ota2 iz_mix vocm_tia vcm_in vcm_out
+.subckt bias_blocks vdd vss speed ib_tia ib_ota1 ib_ota2 iz_mix vocm_tia vcm_in vcm_out
 Iot vdd ib_tia 10u
 Bo1 vdd ib_ota1 I = v(speed) > 0.9 ? ibias : ibias/4
 Bo2 vdd ib_ota2 I = v(speed) > 0.9 ? ibias : ibias/4
@@ -15,7 +15,7 @@ Iz vdd iz_mix 10u
 Vt vocm_tia vss 1.0
 Vi vcm_in vss 0.55
 Vo vcm_out vss 0.9
-.ends bias
+.ends bias_blocks
 
 .subckt bq_ota vdd vss inp inn outp outn ib vcm p1 p1b p2 p2b
 Rib ib vss 50k

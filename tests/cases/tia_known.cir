@@ -3,7 +3,7 @@
 .param ibias=10u vocm_level=0.9
 
 * bias stand-in with a set TIA bias current and output common mode
-.subckt bias vdd vss speed ib_tia ib_ota1 ib_ota2 iz_mix vocm_tia vcm_in vcm_out
+.subckt bias_blocks vdd vss speed ib_tia ib_ota1 ib_ota2 iz_mix vocm_tia vcm_in vcm_out
 Iib vdd ib_tia {ibias}
 Iota1 vdd ib_ota1 {ibias}
 Iota2 vdd ib_ota2 {ibias}
@@ -11,7 +11,7 @@ Iz vdd iz_mix 10u
 Vocm vocm_tia vss {vocm_level}
 Rin vcm_in vss 1meg
 Rout vcm_out vss 1meg
-.ends bias
+.ends bias_blocks
 
 * level-1 stand-in for the diodes that load the unused bias outputs
 .model nstand nmos level=1 vto=0.4 kp=100u

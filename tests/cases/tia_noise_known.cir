@@ -4,7 +4,7 @@
 .param itia_fast=10u itia_slow=2.5u gshot=0
 
 * bias stand-in, TIA current set by the range pin, noiseless
-.subckt bias vdd vss speed ib_tia ib_ota1 ib_ota2 iz_mix vocm_tia vcm_in vcm_out
+.subckt bias_blocks vdd vss speed ib_tia ib_ota1 ib_ota2 iz_mix vocm_tia vcm_in vcm_out
 Bib vdd ib_tia I = v(speed) > 0.9 ? itia_fast : itia_slow
 Iota1 vdd ib_ota1 10u
 Iota2 vdd ib_ota2 10u
@@ -12,7 +12,7 @@ Iz vdd iz_mix 10u
 Vocm vocm_tia vss 0.9
 Rin vcm_in vss 1meg noisy=0
 Rout vcm_out vss 1meg noisy=0
-.ends bias
+.ends bias_blocks
 
 * level-1 stand-in for the diodes that load the unused bias outputs
 .model nstand nmos level=1 vto=0.4 kp=100u

@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] harness.tcl]
 
 proc noise {name params} {
-    run [deck $name {tests/cases/tia_noise_known.cir benches/tia_noise.sp} {} "vdd=1.8 $params" {}]
+    run [deck $name {tests/cases/tia_noise_known.cir benches/tia_noise.inc} {} "vdd=1.8 $params" {}]
 }
 
 # two 50 kohm feedback resistors alone: sqrt(2*4kT/R) at 27 C
