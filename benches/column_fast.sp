@@ -5,7 +5,7 @@
 .include ../cells/channel.spice
 .include ../cells/bq.spice
 .include column.inc
-.options klu trtol=20
+.options klu
 .control
 set num_threads=1
 save v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3) v(outp4) v(outn4) i(vdd) v(nt1) v(nt2) v(nt3) v(nt4) v(ntav) v(nfc) v(nvic) v(nagg)

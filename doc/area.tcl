@@ -3,7 +3,7 @@
 
 # MIM arrays pack densely, and every other device takes the drawn OTA's ratio of cell to device area
 set mim_factor 1.3
-set blocks {bias tia mixer clkgen bq_ota bq}
+set blocks {bias chbias tia mixer clkgen bq_ota bq}
 
 # read every subcircuit with its devices and instances
 proc read_netlists {paths} {

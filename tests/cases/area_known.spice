@@ -6,6 +6,9 @@ XC1 a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .subckt bias a b
 XR1 a b b sky130_fd_pr__res_high_po w=1 l=20 ; 20 um2
 .ends bias
+.subckt chbias a b
+XM1 a b b b sky130_fd_pr__pfet_01v8 w=3 l=1
+.ends chbias
 .subckt unit a b
 XM1 a b b b sky130_fd_pr__pfet_01v8 w=2 l=1 $ 2 um2
 .ends unit

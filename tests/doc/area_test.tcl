@@ -12,18 +12,18 @@ proc estimate {args} {
 # known device areas: factor 10 from the drawn OTA, 1.3 on MIM
 puts "area_test: known netlist"
 set log [estimate 230 [file join $root tests cases area_known.spice]]
-check area_known [regexp {area_total_um2 = 1360\M} $log] $log
+check area_known [regexp {area_total_um2 = 1390\M} $log] $log
 check factor_known [regexp {device factor 10\.00} $log] $log
 
 # a larger drawn OTA raises every device estimate
 puts "area_test: larger drawn OTA"
 set log [estimate 330 [file join $root tests cases area_known.spice]]
-check area_larger [regexp {area_total_um2 = 1810\M} $log] $log
+check area_larger [regexp {area_total_um2 = 1870\M} $log] $log
 
 # the drawn area read from a signoff report
 puts "area_test: drawn area from a report"
 set log [estimate [file join $root tests cases area_report.json] [file join $root tests cases area_known.spice]]
-check report_known [regexp {area_total_um2 = 1360\M} $log] $log
+check report_known [regexp {area_total_um2 = 1390\M} $log] $log
 check report_without_area [regexp {area error: report .* has no bq_ota.area_um2} \
     [estimate [file join $root tests cases area_report_empty.json] [file join $root tests cases area_known.spice]]] ""
 
