@@ -315,3 +315,61 @@ benches with the bias cell's currents.
      - ``channel`` depends on the extraction, fails when a run fails or prints no gain within
        its window, and reports each range as it starts and ends.
      - ``make`` in a fresh clone
+
+Column review
+=============
+
+The plan's column and redraw sections were reviewed by hand calculation before the column was
+built, and a prototype of four channels on one package was run. Each finding below changed the
+plan and is covered by the test or run in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - With dark victims and no mismatch every shared disturbance is common mode, so a victim's
+       differential output reads the numerical floor (about -100 dB) whether it works or not, and
+       a victim with an open phase line passes too. A single-step victim change of -78 dB with
+       the package and -73 dB without, of opposite signs, was the references' settling.
+     - A row that can't fail, or that reads settling as cross-talk
+     - Victims carry a 0.5 uA in-phase tone and each channel's gain has its own row. The rows
+       run with mismatch, the aggressor is pulsed (dark, 5 uA, dark) and cross-talk is the level
+       with it on less the mean of before and after. No figure is given when a victim drifts
+       above -70 dB.
+     - Rows ``column_xtalk`` and ``column_gain_1`` to ``column_gain_4`` on ``column_fast``,
+       ``tests/measure/column_measure.tcl``, and ``make column-open-phase``, which must see the
+       rows fail with victim 3's ``ref`` open
+   * - P2
+     - One clock generator driving four biquads adds about 0.9 pF on p1, which moves the advance
+       from 2.82 to about 3.8 ns and the non-overlap to about 9.8 ns at ss_cold.
+     - Breaks a project row
+     - Each channel keeps its own clock generator, and only ``clk`` and ``ref`` run along the
+       column.
+     - Rows ``clk_nonoverlap`` and ``clk_advance`` on ``clkgen_phases`` with its unchanged load
+   * - P3
+     - Four channels cost at least four channel runs at each corner, and the prototype took 816 s
+       for 85 us at tt, nine times a channel's cost per microsecond.
+     - CI over budget
+     - CI runs the column in the fast range at tt only. The slow range, ss_hot and the overrange
+       are recorded make targets.
+     - ``.ci/run``'s CPU total, ``make bench-cost``, and ``make column-slow``,
+       ``make column-ss-hot`` and ``make column-overrange``
+   * - P4
+     - The CI budget summed to exactly 200 CPU-minutes with estimated costs, before the drawn TIA
+       and capacitor array slow the benches that hold them.
+     - CI over budget
+     - Each bench's cost is measured before it is added, with an aim of 180.
+     - ``.ci/run``'s CPU total and ``make bench-cost``
+   * - P5
+     - VCM_OUT was taken to settle in about 0.5 ms. It settles in tens of microseconds, but the
+       time from power-up to a valid output was not stated.
+     - A start-up the datasheet doesn't state
+     - The whole channel is run from a 1 us and a 1 ms supply ramp, and the time until its output
+       stays within 1% is stated.
+     - ``make powerup`` at tt and ss_cold, ``tests/measure/powerup_measure.tcl``

@@ -206,6 +206,44 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   subcircuit `bq_gin` inside `cells/bq.spice`, which the biquad instantiates and the model bench
   drives from the mixer with the top plates on VCM_IN.
 
+## Column
+
+- The bias cell's reference sinks, first plain copies of XMN1, carried about 5% more current than
+  XMN1 itself because their drains sit near 1 V against XMN1's 0.55 V. With them the channel drew
+  0.871 mA at tt in the fast range against 0.816 mA, with ib_ota1 at 12.54 uA against 11.93 uA and
+  I_Z at 10.72 uA against 10.22 uA. The sinks are now 5% narrower (11.88 and 10.16 uA).
+- The split added mirror stages between the bias core and the blocks, one for the constant-gm
+  current and two for I_Z, and the spread over mismatch grew with them. Over 10 draws of
+  `bias_start` at tt, sigma of ib_ota1 went from 0.78 to 1.03 uA (6.6% to 8.7%) and that of the
+  mixer's I_Z from 0.22 to 0.50 uA (2.1% to 4.9%). Most of the ib_ota1 spread is the core's own
+  (the two draws of `column_fast` drew 2.66 and 3.22 mA). The offset rows, judged over 10 draws at
+  every corner, still hold, so the stages were left as they are.
+- The five measurement cases with a stand-in bias cell failed (nine ota_loop checks and five
+  tia_noise checks) once the benches took `bias_blocks`, the bias cell joined to one channel's
+  mirrors. The stand-ins are now named `bias_blocks`, and the noise bench body moved into an
+  include that its test reads without the real cell.
+- signoff refuses a row with `samples = 1` ("needs samples, 2 or more"), so the column rows run
+  two fixed draws, and both must hold.
+- With mismatch the column ran 1.6 times slower than without (808 s against 485 s for a similar
+  run), because the four clock generators no longer switch at the same instants and every edge is
+  resolved four times.
+- A time-step tolerance of 20 moved the cross-talk figure by 8 to 13 dB, far more than 5% of its
+  margin, while every gain moved by under 0.02 dB. The victims' levels carry a solver floor of
+  about 50 ppm of the aggressor's change (-86 dB), which the tolerance shifts, so the column
+  benches keep the default. The table is from `signoff sim` of `column_fast` at tt on the
+  netlists of commit 3a820a8, two draws each.
+
+| tolerance | CPU, two draws (s) | gains (dBOhm) | worst cross-talk, draw 1 / 2 (dB) | victim drifts (dB) |
+|---|---|---|---|---|
+| default (7) | 3141 | 95.690 to 96.263 | -97.2 / -85.1 | -82.9 to -120.7 |
+| 10 | 2646 | 95.693 to 96.253 | -82.6 / -86.5 | -83.3 to -101.5 |
+| 20 | 1615 | 95.691 to 96.250 | -83.8 / -77.1 | -80.9 to -99.8 |
+
+- The first timeline took the victims' level before the aggressor 40 us after their tone came on,
+  still in the biquad's undershoot (32.05 mV against 32.10 mV at the end), which read a drift of
+  -76 dB. It is now 50 us. The aggressor's dark segment after its pulse is 40 us, so that its own
+  return (26.3 us) stays within 1% for a whole carrier period before the run ends.
+
 ## Power-up
 
 The power-up benches (`benches/powerup_fast.sp` and `benches/powerup_slow.sp`) start the whole
