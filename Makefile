@@ -125,6 +125,8 @@ column-open-phase: extract
 	cp -r build/gds build/merged $(COLUMN)/open_phase/build/; \
 	cd $(COLUMN)/open_phase && patch -p1 < tests/faults/column_phase_open.patch || exit 1; \
 	signoff sim signoff/gophase.toml column_fast --corner tt -j 2 --out run | tee ../open_phase.log | grep -E "^row"; \
+	grep -qE "^column_fast tt mismatch: .*gain1_db=" ../open_phase.log && ! grep -q "had not finished" ../open_phase.log \
+	    || { echo "make: the open phase line run did not finish with figures"; exit 1; }; \
 	if grep -qE "^row column_(xtalk|gain_3), met" ../open_phase.log; then \
 	    echo "make: a column row was met with victim 3's phase line open"; exit 1; \
 	fi; \

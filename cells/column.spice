@@ -18,7 +18,7 @@ XCD3 vdd3 vss3 sky130_fd_pr__cap_mim_m3_2 w=80 l=80
 XCD4 vdd4 vss4 sky130_fd_pr__cap_mim_m3_2 w=80 l=80
 
 * Load the supply rails along the column
-* A channel of about 63,600 um2 laid out square gives a pitch of 252 um. The rails are 20 um of met4
+* A channel of about 64,000 um2 (make area) laid out square gives a pitch of 252 um. The rails are 20 um of met4
 * (0.047 ohm/sq), 0.59 ohm and about 60 fF a pitch.
 Rvdd1 vdd vdd1 0.59
 Rvss1 vss vss1 0.59
