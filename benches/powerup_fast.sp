@@ -5,6 +5,7 @@
 .param tramp=1u tail=150u tstop={tramp+tail}
 .csparam run_stop={tstop}
 .include ../cells/gophase.spice
+.include ../cells/channel.spice
 .include ../cells/bq.spice
 .include powerup.inc
 * KLU solves this whole clocked channel about a fifth faster than the default solver.
@@ -14,7 +15,7 @@
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.vcm_out) v(xdut.vocm_tia) v(nramp) v(nstop) v(nfc)
-+ @m.xdut.xbias.xmota10.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.xmota1.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xch.xcb.xmota10.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xch.xcb.xmota1.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20n $&run_stop
 
 * log the analysis CPU time
@@ -23,8 +24,8 @@ rusage time
 * sum the first OTA bias from its two mirror devices
 * The kit wraps each transistor in a subcircuit, so the drain current is read from the device
 * inside it.
-let bias_current = (@m.xdut.xbias.xmota10.msky130_fd_pr__pfet_01v8_lvt[id]
-+ + @m.xdut.xbias.xmota1.msky130_fd_pr__pfet_01v8_lvt[id])
+let bias_current = (@m.xdut.xch.xcb.xmota10.msky130_fd_pr__pfet_01v8_lvt[id]
++ + @m.xdut.xch.xcb.xmota1.msky130_fd_pr__pfet_01v8_lvt[id])
 .include powerup_measure.inc
 .endc
 .end

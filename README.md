@@ -20,6 +20,18 @@ capacitor set serves both ranges.
   speed ──> bias ─────────┴── currents, VOCM_TIA, VCM_IN, VCM_OUT ─────┘
 ```
 
+The channel is also built as a column of four (`column`), which is how it is used in an encoder
+(four photodiodes, A, B and their complements) or a line of interferometer pixels. The column
+shares one bias cell, its references and one supply, and each channel makes its own block currents
+from two reference currents with its own mirrors (`chbias`) and keeps its own clock generator.
+
+```
+  vdd, vss ──[ package, 1 Ω and 2 nH each ]──┬── bias ── igm_k, iz_k, VOCM_TIA, VCM_IN, VCM_OUT ──┐
+                                             │                                                    v
+  speed, clk, ref ───────────────────────────┴────────> channel 1 .. 4: chbias, clkgen, tia, mixer, bq
+  pd1 .. pd4, pdd1 .. pdd4 ──────────────────────────────> channel k ──> outp_k, outn_k
+```
+
 ## Ports
 
 | port | direction | description |
@@ -35,44 +47,72 @@ capacitor set serves both ranges.
 ## Results
 
 The figures below come from the whole `signoff run` of `make test` in a fresh clone of commit
-d9bc865, run by `.ci/run` on two cores over tt, ss_cold, ss_hot, ff_cold and ff_hot (SIGNOFF PASS for
-`signoff/gophase.toml`, 40 of 40 rows, faults 2 of 2, and for `signoff/bq_ota.toml`), whose table
+ed9b9f2, run by `.ci/run` on four cores over tt, ss_cold, ss_hot, ff_cold and ff_hot (SIGNOFF PASS for
+`signoff/gophase.toml`, 45 of 45 rows, faults 2 of 2, and for `signoff/bq_ota.toml`), whose table
 is left in `build/signoff/gophase/spec/table.md`. `bq_ota` is the drawn layout, extracted by Magic
 with its fingers merged back (capacitance only), in every bench that holds it. The other blocks
 are schematics with estimated wire loads. Rows not met yet are listed in `signoff/pending`.
 
 | row | limit | tt, fast / slow | worst over corners | bench |
 |---|---|---|---|---|
-| conversion gain, 0.5 and 5 uA | 95.5 to 96.5 dBOhm at tt, 93.5 to 98.5 at every corner | 95.93 to 96.17 / 95.76 to 96.04 | 94.79 (fast, ff_cold) and 94.38 (slow, ff_hot) to 97.24 (fast, ss_hot) | channel_fast, channel_slow |
+| conversion gain, 0.5 and 5 uA | 95.5 to 96.5 dBOhm at tt, 93.5 to 98.5 at every corner | 95.92 to 96.16 / 95.75 to 96.03 | 94.80 (fast) and 94.59 (slow) at ff_cold to 97.23 (fast, ss_hot) | channel_fast, channel_slow |
 | sum-frequency term | at most -30 dB | -59.2 / -45.1 | -44.4 (slow, ff_cold) | channel_fast, channel_slow |
-| dark offset, mean +- 3 sigma of 10 samples | within +-25 mV | -10.8 to 14.4 / -11.8 to 15.6 mV | 15.0 fast, 16.5 slow (ss_cold) | channel_dark_fast, channel_dark_slow |
-| dark output without mismatch | within +-1 mV at tt | -0.002 / -0.003 mV | | dark_nominal_fast, dark_nominal_slow |
-| supply current | at most 1.2 mA fast, 0.35 mA slow (stretch), at tt | 0.816 / 0.254 mA | | channel_fast, channel_slow |
+| dark offset, mean +- 3 sigma of 10 samples | within +-25 mV | -10.2 to 10.5 / -10.7 to 10.5 mV | 10.5 fast (ff_hot), 11.1 slow (ss_cold) | channel_dark_fast, channel_dark_slow |
+| dark output without mismatch | within +-1 mV at tt | -0.001 / -0.003 mV | | dark_nominal_fast, dark_nominal_slow |
+| supply current | at most 1.2 mA fast, 0.35 mA slow (stretch), at tt | 0.828 / 0.268 mA | | channel_fast, channel_slow |
 | TIA input noise at the carrier, an estimate from `.noise` of the TIA alone | at most 1.5 pA/rtHz (stretch), at tt | 0.86 / 1.02 | | tia_noise |
-| biquad OTA DC gain, bias cell and CMFB bank load | at least 60 dB, and the project's 63 dB | 66.7 / 67.4 | 64.7 fast (ss_hot), 63.6 slow (ss_cold) | ota_fast, ota_slow |
-| biquad OTA differential PM, worse loop | at least 55 deg | 71.9 / 72.2 | 70.4 fast, 69.3 slow (ff_hot) | ota_fast, ota_slow |
+| biquad OTA DC gain, bias cell and CMFB bank load | at least 60 dB, and the project's 63 dB | 66.7 / 67.4 | 64.7 fast (ss_hot), 63.4 slow (ss_cold) | ota_fast, ota_slow |
+| biquad OTA differential PM, worse loop | at least 55 deg | 71.9 / 72.2 | 70.4 fast, 69.9 slow (ff_hot) | ota_fast, ota_slow |
 | biquad OTA common-mode PM, worse loop | at least 45 deg | 87.9 / 89.7 | 86.9 (fast, ss_hot) | ota_fast, ota_slow |
-| biquad settling error, largest update of V1 and of the output | at most 0.1% | 0.003% | 0.066% (ss_cold, V1) | bq_settle |
-| biquad Q and clock over f0, fitted | Q 0.686 to 0.728, fclk/f0 97 to 103 | 0.710, 98.16 | Q 0.709 to 0.710, fclk/f0 98.05 to 98.19 | bq_response |
+| biquad settling error, largest update of V1 and of the output | at most 0.1% | 0.003% | 0.034% (ss_cold) | bq_settle |
+| biquad Q and clock over f0, fitted | Q 0.686 to 0.728, fclk/f0 97 to 103 | 0.710, 98.16 | Q 0.709 to 0.710, fclk/f0 98.05 to 98.20 | bq_response |
 | biquad DC gain | 1.9 to 2.1 | 1.998 | 1.996 (ss_cold) | bq_response |
-| TIA differential PM | at least 45 deg | 76.9 / 76.1 | 75.0 (slow, ff_hot) | tia_fast, tia_slow |
-| TIA common-mode PM | at least 45 deg | 75.1 / 71.7 | 60.7 (slow, ff_hot) | tia_fast, tia_slow |
-| bias start-up, 1 us and 1 ms ramps | at most 20 us | 0.31 and 0 | 0.53 (ss_cold) | bias_start |
-| least saturation margin at the 10 uA peak, `ref` high and low | at least 50 mV | 109.0 / 67.6 | 55.8 (fast, ss_hot, TIA XMPCP) | headroom |
-| model minus transistors at 5 uA | within +-0.5 dB | 0.007 / -0.004 | -0.021 (slow, ss_hot) | model |
+| TIA differential PM | at least 45 deg | 76.9 / 76.1 | 75.4 (slow, ff_hot) | tia_fast, tia_slow |
+| TIA common-mode PM | at least 45 deg | 75.1 / 71.7 | 58.2 (slow, ff_hot) | tia_fast, tia_slow |
+| bias start-up, 1 us and 1 ms ramps | at most 20 us | 0 and 0 | 0.21 (ss_cold) | bias_start |
+| least saturation margin at the 10 uA peak, `ref` high and low | at least 50 mV | 109.0 / 67.5 | 57.1 (fast, ss_hot) | headroom |
+| model minus transistors at 5 uA | within +-0.5 dB | 0.006 / -0.010 | -0.021 (slow, ss_hot) | model |
+| column, worst victim's cross-talk, two mismatch draws | at most -60 dB, at tt | -97.2 and -85.1 dB | | column_fast |
+| column, every channel's conversion gain, two draws | 93.5 to 98.5 dBOhm, at tt | 95.69 to 96.26 | | column_fast |
 
 The project's own rows check the plan review's cases on the blocks alone. Over the corners the
 mixer load pole lies between 52 and 94 kHz (at most 100 kHz), and the clock non-overlap between
-3.7 and 9.2 ns with a 1.2 to 2.8 ns advance. The 10-sample offset grew from 9.1 mV (fast) and
-10.6 mV (slow) at the release before, with the wider biquad OTA sinks and the new TIA and mixer.
+3.7 and 9.2 ns with a 1.2 to 2.8 ns advance. The 10-sample offsets are lower than at the release before
+(15.0 mV fast and 16.5 mV slow at worst). Each draw moved by several millivolts with no pattern
+(the first draw at tt in the fast range read 2.51 mV before and -1.56 mV now) while the offset
+without mismatch stayed within 0.002 mV, so these are new draws after the split added devices,
+not a smaller spread. `make offset-100` was not rerun after the split. The column rows run at tt only,
+with the reason in their rows, and the runs below cover the rest.
+
+### Column
+
+`column_fast` runs the four channels in the fast range with the package on both rails. Channels
+1, 3 and 4, the victims, carry a 0.5 uA tone in phase with `ref` from 25 us on. Channel 2, the
+aggressor, is dark, then carries the 5 uA tone from 75 us to 105 us, then is dark to 145 us. A
+victim's cross-talk is its level with the aggressor on less the mean of its levels before and
+after, over the aggressor's own change, each level the average over the carrier period that ends
+the segment. The bench gives no cross-talk figure when a victim's drift (after less before) is
+above -70 dB, and each channel's gain has its own row, so a dead victim fails. The victims' levels
+carry a solver floor of about 50 ppm (-86 dB) of the aggressor's change, well under the -60 dB
+row.
+
+The runs outside CI, each with two mismatch draws and the column rows' limits:
+
+| run | command | commit | worst cross-talk (dB) | channel gains (dBOhm) | supply current (mA) |
+|---|---|---|---|---|---|
+| slow range, tt | `make column-slow` | ed9b9f2 | -77.8 and -90.1 | 95.43 to 96.08 | 0.79 and 0.95 |
+| fast range, ss_hot | `make column-ss-hot` | ed9b9f2 | -87.5 and -92.2 | 96.45 to 97.38 | 2.71 and 3.19 |
+
+The 10 uA overrange (`make column-overrange`) and the open phase line (`make column-open-phase`)
+are not recorded yet and stand in `signoff/pending`.
 
 ### Offset over 100 samples
 
 `make offset-100` runs both dark benches with 100 mismatch samples at ss_cold, the worst corner
 of the 10-sample rows, through `signoff sim signoff/gophase.toml channel_dark_fast
-channel_dark_slow --corner ss_cold --samples 100`. It was run once on commit d9bc865 (the
-netlists of this release, with the extracted `bq_ota`) and took 105 CPU-minutes, against 168 on
-commit 00e0a7f, whose figures were within 0.02 mV of these.
+channel_dark_slow --corner ss_cold --samples 100`. It was run once on commit d9bc865, with the extracted `bq_ota` and
+before the channel was split out of `gophase`, and took 105 CPU-minutes, against 168 on commit
+00e0a7f, whose figures were within 0.02 mV of these.
 
 | range | mean | sigma | mean - 3 sigma | mean + 3 sigma |
 |---|---|---|---|---|
@@ -173,6 +213,11 @@ tests and the whole sign-off as CI does, run `make test`.
 | `make layout-plot` | redraws `doc/bq_ota_layout.png` with KLayout (`$PYTHON_EXE`) |
 | `make offset-100` | runs the dark benches with 100 mismatch samples at ss_cold |
 | `make crossings` | runs the block benches at the crossings of the specification's ranges |
+| `make column-slow` | runs the column in the slow range at tt, two mismatch draws |
+| `make column-ss-hot` | runs the column in the fast range at ss_hot, two mismatch draws |
+| `make column-overrange` | runs the column with the aggressor at a 10 uA overrange at tt, two draws |
+| `make column-open-phase` | runs the column with victim 3's `ref` open in a patched copy, and fails unless the column rows fail |
+| `make powerup` | runs the whole channel from a 1 us and a 1 ms supply ramp at tt and ss_cold in both ranges |
 
 `make test` is what CI runs, through `.ci/run`. To run one bench at one corner while you design,
 use `signoff sim signoff/gophase.toml BENCH --corner tt`.
@@ -193,7 +238,9 @@ The planted faults are a start-up injector left on a stray net
 long in place of 214 um (`tests/faults/mixer_load_length.patch`, caught by the model's own gain
 row `model_conv_gain_fast_tt`), and the last active input-pair finger typed on `inn` in the
 layout script's gate table where it belongs on `inp` (`tests/faults/pair_finger_swapped.patch`,
-caught by LVS). gophase has no logic, so it has no
+caught by LVS). A fourth, victim 3's `ref` left open in the column
+(`tests/faults/column_phase_open.patch`), is applied by `make column-open-phase` outside CI,
+because each column run costs about 26 CPU-minutes a draw. gophase has no logic, so it has no
 logic fault, no Icarus reset test and no OpenROAD flow.
 
 | command | what it does (outside CI) |
@@ -209,15 +256,22 @@ logic fault, no Icarus reset test and no OpenROAD flow.
 
 | folder | contents |
 |---|---|
-| cells | one subcircuit a block: `bias`, `tia`, `mixer`, `bq_ota`, `clkgen` (leaf cells), and `bq`, `gophase` |
+| cells | one subcircuit a block: `bias`, `chbias`, `tia`, `mixer`, `bq_ota`, `clkgen` (leaf cells), and `bq`, `channel`, `gophase`, `column` |
 | benches | ngspice testbenches, and their measurement includes |
 | signoff | the configurations (`gophase`, `bq_ota`), the copy of the locked limits, `pending` |
 | layout | the `bq_ota` layout script, the finger merge, the symmetry check and the layout plot |
 | crossings | the configuration of the crossings run and its table script |
 | tests | measurement checks (`measure`), the finger-merge and symmetry checks (`layout`), the model, area, run-time, plot and table checks, their known-answer inputs (`cases`), planted faults (`faults`) |
-| doc | datasheet and its configuration (`datasheet.toml`, the waveform and sweep runs), design review, design notes, plots, the area estimate and the bench run-time table |
+| doc | datasheet and its configurations (`datasheet.toml` for the waveform, sweep and power-up runs, `column.toml` for the column runs), design review, design notes, plots, the area estimate and the bench run-time table |
 
 ## Run time
+
+A whole `bash .ci/run` in a fresh clone of commit ed9b9f2, with an empty HOME and restricted to
+four cores (`taskset -c 0-3`), took 61 minutes and printed "ci: total CPU time 174 min 34 s",
+with both configurations SIGNOFF PASS. The column bench took 3595 s of it, two draws of about
+30 minutes each, against the 15 CPU-minute aim, which stands in `signoff/pending`. A two-core run
+was not made at this commit. At about 175 CPU-minutes it is expected near 90 minutes, judged from
+the 58 minutes of 112 CPU-minutes below, and that has not been measured.
 
 A whole `bash .ci/run` in a fresh clone of commit d9bc865, with an empty HOME, took 58 minutes
 restricted to two cores (`taskset -c 0,1`, so signoff runs two jobs) and printed "ci: total CPU

@@ -86,8 +86,13 @@ drawn and extracted layout, and the other blocks are schematics with estimated w
 | model minus transistors at 5 uA (dB) | 0.012 | -0.000 to 0.012 | 0.000 | -0.013 to 0.003 | CI, `model` |
 
 The noise is a `.noise` estimate of the TIA alone, because ngspice has no periodic noise analysis
-and its devices are silent in transient. The time from power-up to a valid output, the supply
-rejection and the DC photocurrent that the channel accepts have not been measured yet.
+and its devices are silent in transient. The supply rejection and the DC photocurrent that the
+channel accepts have not been measured yet.
+
+The channel's own bias mirrors (`chbias`) were split out of the bias cell after the run of
+00e0a7f. In the CI run of commit ed9b9f2 the conversion gains at tt are within 0.01 dB of the
+table, and the supply current is 0.828 mA (fast) and 0.268 mA (slow), because the reference
+sinks and the channel's diodes add about 12 uA.
 
 ### Gain over amplitude
 
@@ -145,6 +150,74 @@ is from `make waveform` at tt on the cells of 256bb1b and was not drawn again.
 
 ![output at 5 uA](output_5ua.png)
 
+### Power-up
+
+The time from power-up to a valid output is measured on the whole channel with a 0.5 uA tone on
+`pd` from the start, from a supply ramp of 1 us and of 1 ms, with `ref`, `clk` and `speed` rising
+with the supply (`make powerup`, the power-up benches of `doc/datasheet.toml`). It is the time until
+the carrier-period average of the output is and stays within 1% of its settled value. The table is
+from `make powerup` at commit 187c08d, before the channel's bias mirrors were split out of the
+bias cell. It was not run again after the split, and the benches' probe of the bias current and
+their cell includes were changed for the split without a run since. Times are in
+microseconds from the start of the ramp.
+
+| corner | range | ramp | output valid | VCM_OUT within 1 mV | bias current within 5% |
+|---|---|---|---|---|---|
+| tt | fast | 1 us | 29.4 | 19.6 | 1.4 |
+| tt | fast | 1 ms | 874 | 999 | 848 |
+| tt | slow | 1 us | 195.0 | 64.1 | 2.8 |
+| tt | slow | 1 ms | 932 | 1000 | 847 |
+| ss_cold | fast | 1 us | 31.7 | 21.6 | 1.6 |
+| ss_cold | fast | 1 ms | 909 | 999 | 879 |
+| ss_cold | slow | 1 us | 193.9 | 78.5 | 3.0 |
+| ss_cold | slow | 1 ms | 977 | 999 | 878 |
+
+After a fast supply ramp the biquad sets the time, not the references. The bias current is within
+5% by 3 us and VOCM_TIA within 1 mV by 5.2 us, VCM_OUT settles with the biquad at 20 to 22 us
+(fast) and 64 to 78 us (slow), and the output follows at about five (fast) and four (slow) of the
+biquad's time constants. After a 1 ms ramp the output is valid before the ramp ends, from 87% to
+98% of it, and the references and bias follow the supply. Allow 32 us (fast) and 195 us (slow)
+after the supply is up before you read the output.
+
+## Column
+
+`column` is four channels on one bias cell, its references and one supply. Each channel takes
+the constant-gm current and I_Z from its own pair of the bias cell's sinks and makes its block
+currents with its own mirrors, so a drop along the supply moves no channel's bias, and it keeps its
+own clock generator. VOCM_TIA, VCM_IN and VCM_OUT are shared and decoupled at the bias cell. Each
+channel carries 12.8 pF of supply decoupling in the upper MIM over its blocks.
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | as for the channel, through the package |
+| speed, ref, clk | input | as for the channel, shared by the four channels |
+| pd1 to pd4, pdd1 to pdd4 | input | photodiode and dummy of each channel |
+| outp1, outn1 to outp4, outn4 | output | baseband of each channel, 1 pF load a side |
+
+The figures were measured with 1 ohm and 2 nH on each of `vdd` and `vss`, and with the wire loads
+of four channel pitches of about 252 um on `clk`, `ref`, the references and the supply rails.
+Channels 1, 3 and 4 carry a 0.5 uA tone, and channel 2 is pulsed from dark to 5 uA and back. The
+cross-talk is the victim's level with the aggressor on less the mean of its levels before and
+after, over the aggressor's own change. Each run holds two mismatch draws.
+
+| parameter | fast, tt (CI) | fast, ss_hot | slow, tt |
+|---|---|---|---|
+| worst cross-talk (dB) | -97.2 and -85.1 | -87.5 and -92.2 | -77.8 and -90.1 |
+| conversion gain of each channel (dBOhm) | 95.69 to 96.26 | 96.45 to 97.38 | 95.43 to 96.08 |
+| column supply current (mA) | 2.66 and 3.22 | 2.71 and 3.19 | 0.79 and 0.95 |
+
+The CI figures are from the CI run of commit ed9b9f2. The ss_hot and slow-range figures are from
+`make column-ss-hot` and `make column-slow` on commit ed9b9f2. The supply current differs by
+0.56 mA between the two draws because the bias core's current spreads with mismatch (sigma
+8.7% of the OTA bias over 10 draws of `bias_start`). A cross-talk figure below about -80 dB is
+the solver's floor, not a property of the circuit. In an encoder, a fraction e of channel A in
+channel B moves the interpolated angle by up to e radians, so -60 dB keeps that error under
+1/6000 of a period.
+
+The aggressor's 10 uA overrange (`make column-overrange`) and the run with victim 3's `ref` open
+(`make column-open-phase`) have not been recorded yet. Their first runs timed out at signoff's
+30-minute default before the benches were given 90 minutes, and they were not run again.
+
 ## Area
 
 `bq_ota` is drawn: 79.96 x 124.5 um, `bq_ota.area_um2` = 9953 (CI). The other blocks are not
@@ -157,10 +230,14 @@ blocks is not included.
 |---|---|---|
 | two bq_ota | drawn | 19906 |
 | mixer (33 pF of C_L) | estimate | 24522 |
-| bias (references and decoupling) | estimate | 14313 |
+| bias (references and decoupling) | estimate | 14099 |
 | tia | estimate | 11589 |
 | biquad capacitors and switches | estimate | 7419 |
+| channel bias mirrors | estimate | 614 |
 | clkgen | estimate | 188 |
-| total | drawn and estimate | 77937 |
+| total | drawn and estimate | 78337 |
+
+A column takes one bias cell and four channels of 64238 um2 each, about 271,000 um2 before
+routing.
 
 ![bq_ota layout](bq_ota_layout.png)

@@ -246,49 +246,9 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
 
 ## Power-up
 
-The power-up benches (`benches/powerup_fast.sp` and `benches/powerup_slow.sp`) start the whole
-channel from a supply ramp of 1 us or 1 ms with the 0.5 uA tone on `pd` from the start. The
-sources of `ref`, `clk` and `speed` are scaled by the ramp, so no pin is driven above vdd. Each
-run prints the time until the carrier-period average of the output is and stays within 1% of its
-average over the last carrier period of the run, counted from the start and from the end of the
-ramp. The same run gives the times at which VCM_OUT and VOCM_TIA stay within 1 mV of their final
-values and the first OTA bias current (`ib_ota1`) within 5% of its own, each averaged over two
-clock periods. You run all eight cases with `make powerup`, which took about 32 CPU-minutes.
-
-The table is from `make powerup JOBS=3` at commit 187c08d (run folders in `build/powerup/run/spec`).
-All times are in microseconds and, except the second column, count from the start of the ramp.
-The CPU time is ngspice's own analysis time, which each deck writes to its run log.
-
-| corner | range | ramp | output, from ramp start | output, from ramp end | settled output (mV) | VCM_OUT | VOCM_TIA | bias current | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | fast | 1 us | 29.44 | 28.44 | 32.21 | 19.59 | 3.39 | 1.39 | 98 |
-| tt | fast | 1 ms | 874.06 | -125.94 | 32.21 | 999.35 | 991.57 | 847.91 | 556 |
-| tt | slow | 1 us | 195.04 | 194.04 | 31.75 | 64.08 | 4.40 | 2.80 | 107 |
-| tt | slow | 1 ms | 932.00 | -68.00 | 31.75 | 999.60 | 991.60 | 847.12 | 185 |
-| ss_cold | fast | 1 us | 31.66 | 30.66 | 35.57 | 21.59 | 4.23 | 1.61 | 121 |
-| ss_cold | fast | 1 ms | 908.94 | -91.06 | 35.57 | 998.91 | 992.59 | 878.51 | 534 |
-| ss_cold | slow | 1 us | 193.92 | 192.92 | 35.19 | 78.48 | 5.20 | 2.96 | 88 |
-| ss_cold | slow | 1 ms | 977.12 | -22.88 | 35.19 | 999.44 | 992.72 | 878.00 | 202 |
-
-After a 1 us ramp the biquad sets the power-up time. The bias current is within 5% by 3 us and
-VOCM_TIA within 1 mV by 5.2 us. VCM_OUT is a divider with a time constant of 0.53 us, but it
-settles together with the biquad, later in the slow range than in the fast one, which points to
-the load of the biquad's switched capacitors on it. The output follows about 10 us after VCM_OUT in
-the fast range and 115 to 131 us after it in the slow range, at about five and four of the
-biquad's time constants (5.6 us and 45 us).
-
-After a 1 ms ramp the supply sets the power-up time. The output is within 1% of its settled value
-from 87% to 98% of the ramp onward, before the ramp ends, so its time from the end of the ramp is
-negative. The bias current follows the supply into its 5% band at 85% to 88% of the ramp, and
-VCM_OUT, which is proportional to the supply, reaches its 1 mV band only in the last 1.1 us of
-the ramp.
-
-The fast runs stop 150 us and the slow runs 600 us after the end of the ramp. First runs at tt
-with a 1 us ramp and tails of 300 us and 1200 us settled at 29.7 us and 194.9 us, and cutting
-them to these tails moved the settled output by at most 0.009% and the time by at most 0.16 us.
-The fast deck runs at `trtol=20`, which moved the tt time after a 1 us ramp from 29.72 us to
-29.44 us (0.9%) and cut that run from 169 s to 98 s. The slow deck keeps the default, as
-channel_slow does. The tolerance was compared on the 1 us ramp only.
+- The power-up benches read the OTA bias current inside the bias cell's mirror devices, which
+  moved into `chbias` when the channel was split out, so their paths now run through
+  `xdut.xch.xcb`.
 
 ## Simulation time
 
