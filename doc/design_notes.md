@@ -246,6 +246,12 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
 
 ## Power-up
 
+- The fast runs stop 150 us and the slow runs 600 us after the end of the ramp. First runs at tt
+  with a 1 us ramp and tails of 300 us and 1200 us settled at 29.7 us and 194.9 us, and cutting
+  them to these tails moved the settled output by at most 0.009% and the time by at most 0.16 us.
+- The fast deck runs at `trtol=20`, which moved the tt time after a 1 us ramp from 29.72 us to
+  29.44 us (0.9%) and cut that run from 169 s to 98 s (commit 187c08d). The slow deck keeps the
+  default, as channel_slow does. The tolerance was compared on the 1 us ramp only.
 - The power-up benches read the OTA bias current inside the bias cell's mirror devices, which
   moved into `chbias` when the channel was split out, so their paths now run through
   `xdut.xch.xcb`.
