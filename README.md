@@ -102,9 +102,14 @@ The runs outside CI, each with two mismatch draws and the column rows' limits:
 |---|---|---|---|---|---|
 | slow range, tt | `make column-slow` | ed9b9f2 | -77.8 and -90.1 | 95.43 to 96.08 | 0.79 and 0.95 |
 | fast range, ss_hot | `make column-ss-hot` | ed9b9f2 | -87.5 and -92.2 | 96.45 to 97.38 | 2.71 and 3.19 |
+| aggressor at 10 uA, tt | `make column-overrange` | 0f5abcd | -96.0 and -93.6 | 95.85 to 96.26 (victims) | 2.66 and 3.21 |
 
-The 10 uA overrange (`make column-overrange`) and the open phase line (`make column-open-phase`)
-are not recorded yet and stand in `signoff/pending`.
+In the overrange run the aggressor carries 10 uA for 30 us. No victim leaves 1% of its level (the
+largest excursion is 0.036 mV), and the aggressor is back within 1% 26.0 us after the tone ends,
+against 53 us for the single channel. `make column-open-phase` (0f5abcd) leaves victim 3's `ref`
+input open in a patched copy. Victim 3 then moves by -49 mV with its tone instead of about
++31 mV, so the bench prints no gain for it and no worst cross-talk, and `column_gain_3` and
+`column_xtalk` fail, while the other channels' gains stay at 95.69 to 96.24 dBOhm.
 
 ### Offset over 100 samples
 

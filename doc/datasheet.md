@@ -156,28 +156,28 @@ The time from power-up to a valid output is measured on the whole channel with a
 `pd` from the start, from a supply ramp of 1 us and of 1 ms, with `ref`, `clk` and `speed` rising
 with the supply (`make powerup`, the power-up benches of `doc/datasheet.toml`). It is the time until
 the carrier-period average of the output is and stays within 1% of its settled value. The table is
-from `make powerup` at commit 187c08d, before the channel's bias mirrors were split out of the
-bias cell. It was not run again after the split, and the benches' probe of the bias current and
-their cell includes were changed for the split without a run since. Times are in
+from `make powerup` at commit 0f5abcd, with the channel's own bias mirrors. Times are in
 microseconds from the start of the ramp.
 
-| corner | range | ramp | output valid | VCM_OUT within 1 mV | bias current within 5% |
-|---|---|---|---|---|---|
-| tt | fast | 1 us | 29.4 | 19.6 | 1.4 |
-| tt | fast | 1 ms | 874 | 999 | 848 |
-| tt | slow | 1 us | 195.0 | 64.1 | 2.8 |
-| tt | slow | 1 ms | 932 | 1000 | 847 |
-| ss_cold | fast | 1 us | 31.7 | 21.6 | 1.6 |
-| ss_cold | fast | 1 ms | 909 | 999 | 879 |
-| ss_cold | slow | 1 us | 193.9 | 78.5 | 3.0 |
-| ss_cold | slow | 1 ms | 977 | 999 | 878 |
+| corner | range | ramp | output valid | VCM_OUT within 1 mV | VOCM_TIA within 1 mV | bias current within 5% |
+|---|---|---|---|---|---|---|
+| tt | fast | 1 us | 29.1 | 19.2 | 3.2 | 1.2 |
+| tt | fast | 1 ms | 912 | 999 | 992 | 901 |
+| tt | slow | 1 us | 194.6 | 62.6 | 4.4 | 2.8 |
+| tt | slow | 1 ms | 962 | 1000 | 992 | 901 |
+| ss_cold | fast | 1 us | 31.3 | 21.1 | 3.9 | 1.4 |
+| ss_cold | fast | 1 ms | 931 | 999 | 993 | 923 |
+| ss_cold | slow | 1 us | 194.7 | 78.0 | 5.0 | 3.0 |
+| ss_cold | slow | 1 ms | 993 | 999 | 993 | 923 |
 
 After a fast supply ramp the biquad sets the time, not the references. The bias current is within
-5% by 3 us and VOCM_TIA within 1 mV by 5.2 us, VCM_OUT settles with the biquad at 20 to 22 us
-(fast) and 64 to 78 us (slow), and the output follows at about five (fast) and four (slow) of the
-biquad's time constants. After a 1 ms ramp the output is valid before the ramp ends, from 87% to
-98% of it, and the references and bias follow the supply. Allow 32 us (fast) and 195 us (slow)
-after the supply is up before you read the output.
+5% by 3 us and VOCM_TIA within 1 mV by 5 us, VCM_OUT settles with the biquad at 19 to 21 us
+(fast) and 63 to 78 us (slow), and the output follows at about five (fast) and four (slow) of the
+biquad's time constants. After a 1 ms ramp the output is valid before the ramp ends, from 91% to
+99% of it, and the references and bias follow the supply. Allow 32 us (fast) and 195 us (slow)
+after the supply is up before you read the output. The split of the bias mirrors into each
+channel moved these times by less than 1 us after a fast ramp (29.4, 31.7, 195.0 and 193.9 us
+from the same benches at commit 187c08d, before the split).
 
 ## Column
 
@@ -214,9 +214,12 @@ the solver's floor, not a property of the circuit. In an encoder, a fraction e o
 channel B moves the interpolated angle by up to e radians, so -60 dB keeps that error under
 1/6000 of a period.
 
-The aggressor's 10 uA overrange (`make column-overrange`) and the run with victim 3's `ref` open
-(`make column-open-phase`) have not been recorded yet. Their first runs timed out at signoff's
-30-minute default before the benches were given 90 minutes, and they were not run again.
+When the aggressor is driven to 10 uA for 30 us (`make column-overrange` at tt, commit 0f5abcd),
+the worst cross-talk is -96.0 and -93.6 dB, no victim moves by more than 0.036 mV, and the
+aggressor's own output is back within 1% 26.0 us after the overrange ends. If a channel's `ref`
+input is left open (`make column-open-phase`, the same commit), that channel moves by -49 mV with
+its tone instead of about +31 mV, its gain and the worst cross-talk are not given, and the
+column's rows fail.
 
 ## Area
 

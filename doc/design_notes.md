@@ -254,7 +254,7 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   default, as channel_slow does. The tolerance was compared on the 1 us ramp only.
 - The power-up benches read the OTA bias current inside the bias cell's mirror devices, which
   moved into `chbias` when the channel was split out, so their paths now run through
-  `xdut.xch.xcb`.
+  `xdut.xch.xcb`. `make powerup` at commit 0f5abcd ran all eight cases with the new paths.
 
 ## Simulation time
 
