@@ -271,53 +271,53 @@ logic fault, no Icarus reset test and no OpenROAD flow.
 
 ## Run time
 
-A whole `bash .ci/run` in a fresh clone of commit ed9b9f2, with an empty HOME and restricted to
-four cores (`taskset -c 0-3`), took 61 minutes and printed "ci: total CPU time 174 min 34 s",
-with both configurations SIGNOFF PASS. The column bench took 3595 s of it, two draws of about
-30 minutes each, against the 15 CPU-minute aim, which stands in `signoff/pending`. A two-core run
-was not made at this commit. At about 175 CPU-minutes it is expected near 90 minutes, judged from
-the 58 minutes of 112 CPU-minutes below, and that has not been measured.
+A whole `bash .ci/run` in a fresh clone of commit 74cd53e, with an empty HOME and restricted to
+two cores (`taskset -c 0,1`, so signoff runs two jobs), took 87 minutes (5195 s) and printed "ci:
+total CPU time 168 min 54 s", with both configurations SIGNOFF PASS. The other six cores ran
+layout and bench work meanwhile. The column bench took 3042 s of it, two draws of about 25
+minutes each that signoff started 58 minutes into the run, against the 15 CPU-minute aim, which
+stands in `signoff/pending`.
 
-A whole `bash .ci/run` in a fresh clone of commit d9bc865, with an empty HOME, took 58 minutes
-restricted to two cores (`taskset -c 0,1`, so signoff runs two jobs) and printed "ci: total CPU
-time 112 min 2 s". The other six cores ran the design notes' bench comparisons, `make crossings`
-and `make offset-100` meanwhile. On all eight cores of the otherwise idle machine it took
-16 minutes and printed "ci: total CPU time 100 min 21 s". Both runs ended SIGNOFF PASS for both
-configurations. The same checks took 94 minutes on two cores and 170 to 203 CPU-minutes at
-commit 73a8ec6. The CPU total of one commit varies by
-up to a fifth from run to run, so judge a bench by its own run folders as well.
+A whole `bash .ci/run` in a fresh clone of commit ed9b9f2 on four cores (`taskset -c 0-3`) took
+61 minutes and printed "ci: total CPU time 174 min 34 s". One of commit d9bc865, before the
+column, took 58 minutes on two cores and printed "ci: total CPU time 112 min 2 s", and 16 minutes
+on all eight cores of the otherwise idle machine ("ci: total CPU time 100 min 21 s"). The same
+checks took 94 minutes on two cores and 170 to 203 CPU-minutes at commit 73a8ec6. The CPU total
+of one commit varies by up to a fifth from run to run, so judge a bench by its own run folders as
+well.
 
 `make bench-cost`, which CI runs after the sign-off, prints each bench's run time from the run
 folders of the last whole run (the time from a run's command line to the last write of its log,
 which equals its CPU time on one thread when no more runs than cores share the machine). The
-table is from the eight-core run of commit d9bc865.
+table is from the two-core run of commit 74cd53e.
 
 | bench | runs | total (s) | tt, one run (s) | ff_cold, one run (s) |
 |---|---|---|---|---|
-| bias_start | 5 | 5 | 1 | 1 |
-| bq_response | 5 | 332 | 66 | 72 |
-| bq_settle | 5 | 176 | 34 | 34 |
-| channel_dark_fast | 50 | 1268 | 24 | 29 |
-| channel_dark_slow | 50 | 1501 | 29 | 29 |
-| channel_fast | 5 | 420 | 80 | 95 |
-| channel_slow | 5 | 770 | 147 | 141 |
-| clkgen_phases | 5 | 37 | 7 | 9 |
-| dark_nominal_fast | 1 | 31 | 31 | |
-| dark_nominal_slow | 1 | 28 | 28 | |
-| headroom | 10 | 16 | 2 | 2 |
-| mixer_pole | 5 | 2 | 0 | 1 |
-| model | 5 | 691 | 128 | 144 |
-| ota_fast | 5 | 46 | 9 | 9 |
-| ota_slow | 5 | 26 | 5 | 6 |
-| recovery_fast | 2 | 254 | 132 | |
-| recovery_slow | 2 | 141 | 72 | |
-| tia_fast | 5 | 8 | 2 | 2 |
-| tia_noise | 1 | 1 | 1 | |
-| tia_slow | 5 | 10 | 3 | 1 |
+| bias_start | 5 | 8 | 2 | 1 |
+| bq_response | 5 | 346 | 65 | 76 |
+| bq_settle | 5 | 176 | 36 | 37 |
+| channel_dark_fast | 50 | 1532 | 32 | 35 |
+| channel_dark_slow | 50 | 1706 | 30 | 39 |
+| channel_fast | 5 | 535 | 107 | 124 |
+| channel_slow | 5 | 945 | 197 | 180 |
+| clkgen_phases | 5 | 44 | 9 | 9 |
+| column_fast | 2 | 3042 | 1521 | |
+| dark_nominal_fast | 1 | 28 | 28 | |
+| dark_nominal_slow | 1 | 27 | 27 | |
+| headroom | 10 | 18 | 2 | 2 |
+| mixer_pole | 5 | 2 | 0 | 0 |
+| model | 5 | 815 | 134 | 193 |
+| ota_fast | 5 | 59 | 13 | 13 |
+| ota_slow | 5 | 26 | 5 | 5 |
+| recovery_fast | 2 | 276 | 143 | |
+| recovery_slow | 2 | 172 | 84 | |
+| tia_fast | 5 | 9 | 1 | 2 |
+| tia_noise | 1 | 0 | 0 | |
+| tia_slow | 5 | 11 | 2 | 2 |
 
 The fault runs (the model at tt and bias_start at every corner) and `bq_ota`'s own configuration
 (its gain row on the block alone, 116 s over five corners, DRC, LVS and extraction) come on top.
-The 100 dark samples are 46 of the 96 CPU-minutes.
+The 100 dark samples are 54 of the 163 CPU-minutes of benches, and the column 51.
 
 Two changes made the difference. Every clocked bench cost about four times as much at ff_cold
 as at the other corners, because the clock generator's minimum-length n devices, with fingers
