@@ -69,10 +69,13 @@ bench-cost:
 	    tclsh doc/bench_cost.tcl build/signoff/$$name/spec tt ff_cold || exit 1; \
 	done
 
-# Extract the drawn OTA and fold its fingers back into nf devices for the benches.
+# Extract the drawn OTA and TIA and fold their fingers back into nf devices for the benches.
+# The TIA core's devices take their schematic names, which the headroom bench probes.
 extract: layout
 	signoff extract signoff/bq_ota.toml bq_ota
 	tclsh layout/merge_fingers.tcl build/extracted/bq_ota.spice build/merged/bq_ota.spice
+	signoff extract signoff/tia.toml tia_core tia_feedback
+	tclsh layout/merge_fingers.tcl build/extracted/tia_core.spice build/merged/tia_core.spice cells/tia_core.spice
 
 # Run the dark channel with 100 mismatch samples at ss_cold, the worst corner of the 10-sample
 # rows, in both ranges, and print the mean and 3 sigma (outside CI).
@@ -81,18 +84,23 @@ offset-100: extract
 	$(SIM) channel_dark_fast channel_dark_slow --corner ss_cold --samples 100 -j $(JOBS) --out build/offset100 \
 	    | tee build/offset100.log | grep -E "^row"
 
-# Draw bq_ota with the kit's device generators and write its GDS.
+# Draw bq_ota and the TIA's core and feedback network with the kit's device generators and
+# write their GDS.
 layout:
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bq_ota.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tia.tcl
 
-# Print the extracted capacitance of each p/n pair of bq_ota's nets and fail beyond 3%.
+# Print the extracted capacitance of each p/n pair of the drawn cells' nets and fail beyond 3%.
 layout-symmetry: extract
 	tclsh layout/symmetry.tcl build/extracted/bq_ota.spice
+	tclsh layout/symmetry.tcl build/extracted/tia_core.spice "inp inn outp outn foldp foldn"
+	tclsh layout/symmetry.tcl build/extracted/tia_feedback.spice "pd pdd outp outn"
 
-# Plot the drawn bq_ota into doc/.
+# Plot the drawn cells into doc/, the TIA's core and feedback network side by side.
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/bq_ota.gds doc/bq_ota_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/tia_core.gds,build/gds/tia_feedback.gds doc/tia_layout.png
 
 # Run each block's shortest bench at the crossings of the specification's ranges (outside CI).
 crossings: extract

@@ -3,6 +3,7 @@
 .param t1=40u t2=85u t3=130u tavg=5u
 .include ../cells/gophase.spice
 .include ../cells/channel.spice
+.include ../cells/tia.spice
 .include ../cells/bq.spice
 .include channel.inc
 * KLU solves this whole clocked channel about a fifth faster than the default solver. It is kept

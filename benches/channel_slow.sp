@@ -3,6 +3,7 @@
 .param t1=320u t2=680u t3=1040u tavg=40u
 .include ../cells/gophase.spice
 .include ../cells/channel.spice
+.include ../cells/tia.spice
 .include ../cells/bq.spice
 .include channel.inc
 * KLU solves this whole clocked channel about a fifth faster than the default solver. It is kept

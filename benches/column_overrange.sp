@@ -3,6 +3,7 @@
 .param t1=25u t2=75u t3=105u t4=165u tavg=5u
 .include ../cells/column.spice
 .include ../cells/channel.spice
+.include ../cells/tia.spice
 .include ../cells/bq.spice
 .include column.inc
 .options klu

@@ -3,6 +3,7 @@
 .param t1=200u t2=600u t3=840u t4=1160u tavg=40u
 .include ../cells/column.spice
 .include ../cells/channel.spice
+.include ../cells/tia.spice
 .include ../cells/bq.spice
 .include column.inc
 * Keep the default time-step tolerance, as channel_slow does.

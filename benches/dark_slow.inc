@@ -4,6 +4,7 @@
 .param t1=1 t2=2 t3=3 tavg=1
 .include ../cells/gophase.spice
 .include ../cells/channel.spice
+.include ../cells/tia.spice
 .include ../cells/bq.spice
 .include channel.inc
 * KLU solves this whole clocked channel about a fifth faster than the default solver. It is kept

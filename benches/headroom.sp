@@ -1,5 +1,6 @@
 * front-end headroom at the 10 uA peak
 .param speed=1
+.include ../cells/tia.spice
 .include bias_blocks.inc
 
 * supply from 0 V

@@ -4,6 +4,7 @@
 .param t1=40u t2=40.02u t3=85u tavg=5u
 .include ../cells/gophase.spice
 .include ../cells/channel.spice
+.include ../cells/tia.spice
 .include ../cells/bq.spice
 .include channel.inc
 .options klu

@@ -4,6 +4,7 @@
 .param t1=320u t2=320.02u t3=680u tavg=40u
 .include ../cells/gophase.spice
 .include ../cells/channel.spice
+.include ../cells/tia.spice
 .include ../cells/bq.spice
 .include channel.inc
 .options klu

@@ -6,6 +6,7 @@
 .csparam run_stop={tstop}
 .include ../cells/gophase.spice
 .include ../cells/channel.spice
+.include ../cells/tia.spice
 .include ../cells/bq.spice
 .include powerup.inc
 * KLU solves this whole clocked channel about a fifth faster than the default solver.

@@ -5,6 +5,7 @@
 .param fc1=200k s1=1 ts1=1 ts2=2
 .include ../cells/gophase.spice
 .include ../cells/channel.spice
+.include ../cells/tia.spice
 .include ../cells/bq.spice
 .include recovery.inc
 

@@ -3,6 +3,7 @@
 .param ton=40u ts1=320u ts2=360u tstop=580u
 .include ../cells/gophase.spice
 .include ../cells/channel.spice
+.include ../cells/tia.spice
 .include ../cells/bq.spice
 .include recovery.inc
 

@@ -22,7 +22,7 @@ Cloadn outn 0 50f
 
 * check the thermal noise of the poly model on a lone feedback network
 Iref 0 rn dc 1u ac 1
-Xref rn 0 0 tia_feedback
+Xref rn 0 0 0 0 tia_feedback
 
 .control
 set num_threads=1

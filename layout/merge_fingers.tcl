@@ -4,10 +4,13 @@
 # Magic writes every finger as its own device, which makes the benches that hold the biquad
 # two to three times slower. This folds the fingers of each device back into one instance with
 # nf fingers and their summed width and junctions, drops the shorted dummies, and keeps every
-# wiring capacitor as extracted.
+# wiring capacitor as extracted. Series resistor units stay as drawn.
+#
+# Given the schematic too, each merged device takes the name and drain of the one schematic
+# device on the same model and nets, so that a bench can probe it by name.
 
 proc usage {} {
-    puts stderr "usage: merge_fingers.tcl EXTRACTED.spice MERGED.spice"
+    puts stderr "usage: merge_fingers.tcl EXTRACTED.spice MERGED.spice ?SCHEMATIC.spice?"
     exit 2
 }
 
@@ -47,11 +50,43 @@ proc parse_mos {line} {
     return [list $name $drain $gate $source $bulk $model $params]
 }
 
+# Read the MOS devices of one subcircuit of a schematic: name, nodes and model
+proc read_schematic {path cell} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    set devices {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        set line [string trim [lindex [split $line ";"] 0]]
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase ".subckt" [lindex $words 0]]} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            continue
+        }
+        if {[string match -nocase ".ends*" [lindex $words 0]]} {
+            set inside 0
+            continue
+        }
+        if {$inside && [regexp {^[Xx]} $line] && [regexp {^sky130_fd_pr__[np]fet_} [lindex $words 5]]} {
+            lappend devices [lrange $words 0 5]
+        }
+    }
+    if {![llength $devices]} {
+        fail "no transistor of $cell in $path"
+    }
+    return $devices
+}
+
 # Read the extracted netlist
-if {[llength $argv] != 2} {
+if {[llength $argv] ni {2 3}} {
     usage
 }
-lassign $argv source_path merged_path
+lassign $argv source_path merged_path schematic_path
 if {![file readable $source_path]} {
     fail "cannot read $source_path"
 }
@@ -98,9 +133,9 @@ foreach line $lines {
         fail "unexpected element: $trimmed"
     }
     if {![regexp {sky130_fd_pr__[np]fet_\S+} $trimmed]} {
-        # MIM units and anything else pass through, less shorted dummies
+        # MIM and resistor units and anything else pass through, less shorted dummies
         set words [regexp -all -inline {\S+} $trimmed]
-        if {[regexp {cap_mim} $trimmed] && [lindex $words 1] eq [lindex $words 2]} {
+        if {[regexp {cap_mim|res_} $trimmed] && [lindex $words 1] eq [lindex $words 2]} {
             incr dummies
             continue
         }
@@ -147,6 +182,33 @@ if {$fingers == 0} {
     fail "no transistor in $source_path"
 }
 
+# Name each group after its schematic device, where exactly one has its model and nets
+set names [dict create]
+if {$schematic_path ne ""} {
+    set cell [lindex [regexp -all -inline {\S+} $subckt] 1]
+    set schematic [read_schematic $schematic_path $cell]
+    foreach key $order {
+        lassign $key model gate bulk channel
+        set found {}
+        foreach device $schematic {
+            lassign $device name drain sgate source sbulk smodel
+            if {$smodel eq $model && $sgate eq $gate && $sbulk eq $bulk \
+                    && [lsort [list $drain $source]] eq $channel} {
+                lappend found [list $name $drain]
+            }
+        }
+        if {[llength $found] == 1} {
+            lassign [lindex $found 0] name drain
+            if {[dict exists $names $name]} {
+                fail "two merged devices match $name of the schematic"
+            }
+            dict set names $name $key
+            dict set names $key [list $name $drain]
+        }
+    }
+    puts "merge_fingers: [expr {[dict size $names] / 2}] devices named from $schematic_path"
+}
+
 # Write one device a group
 file mkdir [file dirname $merged_path]
 set out [open $merged_path w]
@@ -158,7 +220,20 @@ foreach key $order {
     set group [dict get $groups $key]
     set count [dict get $group count]
     set total [expr {$width*$count}]
-    set line [format "XM%d %s %s %s %s %s w=%.6g l=%s" $index [dict get $group drain] $gate \
+    set name [format "X%s%d" [expr {$schematic_path eq "" ? "M" : "U"}] $index]
+    if {[dict exists $names $key]} {
+        lassign [dict get $names $key] name drain
+        if {$drain ne [dict get $group drain]} {
+            dict set group source [dict get $group drain]
+            dict set group drain $drain
+            foreach {a b} {ad as pd ps} {
+                set keep [dict get $group $a]
+                dict set group $a [dict get $group $b]
+                dict set group $b $keep
+            }
+        }
+    }
+    set line [format "%s %s %s %s %s %s w=%.6g l=%s" $name [dict get $group drain] $gate \
         [dict get $group source] $bulk $model $total $length]
     if {$count > 1} {
         append line " nf=$count"

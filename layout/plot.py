@@ -1,4 +1,4 @@
-# bq_ota layout plot
+# Layout plot of one cell, or of several side by side
 import sys
 import klayout.db as db
 import klayout.lay as lay
@@ -20,6 +20,24 @@ layers = {
     (71, 20): ("met4", 0x20a0a0),
     (89, 44): ("capm", 0xff8000),
 }
+
+# Place several cells left to right in one layout, 10 um apart
+paths = gds.split(",")
+if len(paths) > 1:
+    joined = db.Layout()
+    top = joined.create_cell("plot")
+    x = 0.0
+    for path in paths:
+        print(f"plot: reading {path}")
+        part = db.Layout()
+        part.read(path)
+        cell = joined.create_cell(part.top_cell().name)
+        cell.copy_tree(part.top_cell())
+        box = cell.dbbox()
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + 10.0
+    gds = "build/gds/plot.gds"
+    joined.write(gds)
 
 print(f"plot: reading {gds}")
 view = lay.LayoutView()

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# bq_ota wiring symmetry
+# Wiring symmetry of a drawn cell
 
 # Every other net is an AC ground here, so the capacitance of a net to ground is the sum of all
 # extracted capacitors that touch it. A pair passes when its two sides differ by at most 3% of
@@ -15,11 +15,17 @@ proc fail {message} {
 
 source [file join [file dirname [info script]] spice_number.tcl]
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: symmetry.tcl EXTRACTED.spice"
+if {[llength $argv] ni {1 2}} {
+    puts stderr "usage: symmetry.tcl EXTRACTED.spice ?\"P N ...\"?"
     exit 2
 }
 set path [lindex $argv 0]
+if {[llength $argv] == 2} {
+    set pairs [lindex $argv 1]
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        fail "the net list must hold pairs: $pairs"
+    }
+}
 if {![file readable $path]} {
     fail "cannot read $path"
 }

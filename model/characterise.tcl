@@ -30,6 +30,7 @@ proc deck {path title body} {
     puts $out ".include $netlist"
     puts $out ".include [file join $root cells gophase.spice]"
     puts $out ".include [file join $root cells channel.spice]"
+    puts $out ".include [file join $root cells tia.spice]"
     puts $out ".include [file join $root cells bq.spice]"
     puts $out ".include [file join $root benches bias_blocks.inc]"
     puts $out $body

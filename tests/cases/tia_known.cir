@@ -37,12 +37,13 @@ Cc ef vss {1/(6.283185307*1k*fcm)}
 Bcp outp vss I = gcm*v(ef)
 Bcn outn vss I = gcm*v(ef)
 .ends tia_core
-.subckt tia_feedback out in vss
-Rf out in {rf}
-Cf out in {cf}
+.subckt tia_feedback outp outn pd pdd vss
+Rfp outp pd {rf}
+Cfp outp pd {cf}
+Rfn outn pdd {rf}
+Cfn outn pdd {cf}
 .ends tia_feedback
 .subckt tia vdd vss pd pdd outp outn ib vocm
 Xcore vdd vss pd pdd outp outn ib vocm cm cm tia_core
-Xfbp outp pd vss tia_feedback
-Xfbn outn pdd vss tia_feedback
+Xfb outp outn pd pdd vss tia_feedback
 .ends tia

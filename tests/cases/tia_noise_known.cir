@@ -36,12 +36,13 @@ Bn vss outn I = gm*v(df)/2
 Rop outp vocm {ro} noisy=0
 Ron outn vocm {ro} noisy=0
 .ends tia_core
-.subckt tia_feedback out in vss
-Rf out in {rf}
-Cf out in {cf}
+.subckt tia_feedback outp outn pd pdd vss
+Rfp outp pd {rf}
+Cfp outp pd {cf}
+Rfn outn pdd {rf}
+Cfn outn pdd {cf}
 .ends tia_feedback
 .subckt tia vdd vss pd pdd outp outn ib vocm
 Xcore vdd vss pd pdd outp outn ib vocm cm cm tia_core
-Xfbp outp pd vss tia_feedback
-Xfbn outn pdd vss tia_feedback
+Xfb outp outn pd pdd vss tia_feedback
 .ends tia

@@ -7,9 +7,9 @@ set script [file join $root layout symmetry.tcl]
 set cases [file join $root tests cases]
 
 # Run the check on one case and return its exit status and output
-proc symmetry {name} {
+proc symmetry {name args} {
     global script cases
-    set status [catch {exec tclsh $script [file join $cases $name] 2>@1} log]
+    set status [catch {exec tclsh $script [file join $cases $name] {*}$args 2>@1} log]
     return [list $status $log]
 }
 
@@ -45,6 +45,22 @@ foreach {name a_expected b_expected} {symmetry_outside_p.spice 21 20 symmetry_ou
     lassign [pair $log outp] a b diff verdict
     check ${name}_others_pass [expr {$verdict eq "pass"}] $log
 }
+
+# Judge only the pairs named, so the failing pair of a case is passed over when left out
+puts "symmetry_test: named pairs"
+lassign [symmetry symmetry_outside_p.spice "outp outn foldp foldn"] status log
+check named_passes [expr {$status == 0}] $log
+lassign [pair $log foldp] a b diff verdict
+check named_foldp [expr {[near $a 62 1e-6] && [near $b 63 1e-6] && $verdict eq "pass"}] $log
+check named_inp_left_out [expr {[pair $log inp] eq ""}] $log
+lassign [symmetry symmetry_outside_p.spice "inn inp"] status log
+check named_order_fails [expr {$status != 0}] $log
+lassign [pair $log inn] a b diff verdict
+check named_order_pair [expr {[near $a 20 1e-6] && [near $b 21 1e-6] && $verdict eq "FAIL"}] $log
+lassign [symmetry symmetry_known.spice "outp outn inp"] status log
+check named_odd_list_fails [expr {$status != 0 && [regexp {pairs} $log]}] $log
+lassign [symmetry symmetry_known.spice "pd pdd"] status log
+check named_absent_net_fails [expr {$status != 0 && [regexp {no capacitance on pd} $log]}] $log
 
 # Refuse a missing net, a garbled value and a missing file
 puts "symmetry_test: bad input"

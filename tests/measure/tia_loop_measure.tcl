@@ -58,7 +58,7 @@ proc margin {kind} {
 }
 
 proc tia {name params} {
-    run [deck $name {tests/cases/tia_known.cir benches/tia_loops.inc} {} "vdd=1.8 speed=1 $params" {}]
+    run [deck $name {tests/cases/tia_known.cir benches/tia_bias.inc benches/tia_loops.inc} {} "vdd=1.8 speed=1 $params" {}]
 }
 
 puts "tia_loop_measure: known loops"
