@@ -218,7 +218,7 @@ proc tap_column {kind x y0 y1} {
     rect m1 [expr {$x - 0.16}] [expr {$y0 + 0.1}] [expr {$x + 0.16}] [expr {$y1 - 0.1}]
 }
 
-# Resistor units of one array: the unit at position k, its pads and their straps
+# Resistor unit of Rf and the sense resistors, 12.5 kohm of 0.69 um high-po, at the generator's pitch
 set unit_l 25.385
 set unit_pitch 1.17
 proc unit_x {x0 k} { global unit_pitch; return [expr {$x0 + $k * $unit_pitch}] }
@@ -480,8 +480,9 @@ segment c 0 $yc nfet_01v8_lvt 6 2 {- cmin vocm/b vocm/b cmin -} {cmdrain cmdrain
 set ytapc [expr {$yc - 4.1}]
 
 #---------------------------------------------------------------- tail, sinks and bias units
-# Every unit is a 10/1 finger. The sinks and the common-mode tail sit as ABBA over BAAB about
-# the axis, and the tail fills the rest.
+# Every unit is a 10/1 finger. The sinks and the common-mode tail are mirrored about the axis with
+# p and n exchanged from one row to the next, so their centroids meet on the axis, and the tail
+# fills the rest.
 msg "sinks"
 set unit_rows {
     n2 -90.5  {sinkp tail sinkn tail cmtail ib cmtail tail sinkp tail sinkn}
