@@ -37,6 +37,7 @@ measure-tests:
 	tclsh tests/measure/clkgen_measure.tcl
 	tclsh tests/measure/mixer_measure.tcl
 	tclsh tests/measure/bq_response_measure.tcl
+	tclsh tests/measure/bq_step_measure.tcl
 	tclsh tests/measure/headroom_measure.tcl
 	tclsh tests/measure/recovery_measure.tcl
 	tclsh tests/measure/column_measure.tcl
@@ -69,10 +70,12 @@ bench-cost:
 	    tclsh doc/bench_cost.tcl build/signoff/$$name/spec tt ff_cold || exit 1; \
 	done
 
-# Extract the drawn OTA and fold its fingers back into nf devices for the benches.
+# Extract the drawn OTA and fold its fingers back into nf devices for the benches, then extract
+# the capacitor array, whose switches are single fingers.
 extract: layout
 	signoff extract signoff/bq_ota.toml bq_ota
 	tclsh layout/merge_fingers.tcl build/extracted/bq_ota.spice build/merged/bq_ota.spice
+	signoff extract signoff/bq_array.toml bq_array
 
 # Run the dark channel with 100 mismatch samples at ss_cold, the worst corner of the 10-sample
 # rows, in both ranges, and print the mean and 3 sigma (outside CI).
@@ -81,18 +84,23 @@ offset-100: extract
 	$(SIM) channel_dark_fast channel_dark_slow --corner ss_cold --samples 100 -j $(JOBS) --out build/offset100 \
 	    | tee build/offset100.log | grep -E "^row"
 
-# Draw bq_ota with the kit's device generators and write its GDS.
+# Draw bq_ota and bq_array with the kit's device generators and write their GDS.
 layout:
 	@mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bq_ota.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bq_array.tcl
 
-# Print the extracted capacitance of each p/n pair of bq_ota's nets and fail beyond 3%.
+# Print the extracted capacitance of each p/n pair of nets of the drawn cells and fail beyond 3%.
+ARRAY_PAIRS := x1p x1n x2p x2n v1p v1n outp outn inp inn xgin_gtp xgin_gtn xgin_gbp xgin_gbn \
+	atp atn abp abn ctp ctn cbp cbn
 layout-symmetry: extract
 	tclsh layout/symmetry.tcl build/extracted/bq_ota.spice
+	tclsh layout/symmetry.tcl build/extracted/bq_array.spice $(ARRAY_PAIRS)
 
-# Plot the drawn bq_ota into doc/.
+# Plot the drawn cells into doc/.
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/bq_ota.gds doc/bq_ota_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/bq_array.gds doc/bq_array_layout.png
 
 # Run each block's shortest bench at the crossings of the specification's ranges (outside CI).
 crossings: extract

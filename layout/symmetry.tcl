@@ -15,11 +15,15 @@ proc fail {message} {
 
 source [file join [file dirname [info script]] spice_number.tcl]
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: symmetry.tcl EXTRACTED.spice"
+# Pairs may be given after the file, p net then n net, in place of bq_ota's
+if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
+    puts stderr "usage: symmetry.tcl EXTRACTED.spice \[PNET NNET ...\]"
     exit 2
 }
 set path [lindex $argv 0]
+if {[llength $argv] > 1} {
+    set pairs [lrange $argv 1 end]
+}
 if {![file readable $path]} {
     fail "cannot read $path"
 }
@@ -73,7 +77,7 @@ foreach {p n} $pairs {
     if {$diff > $limit_pct} {
         set status 1
     }
-    puts [format "symmetry: %-6s %8.2f fF  %-6s %8.2f fF  %5.2f%%  %s" $p $cp $n $cn $diff $verdict]
+    puts [format "symmetry: %-8s %8.2f fF  %-8s %8.2f fF  %5.2f%%  %s" $p $cp $n $cn $diff $verdict]
 }
 if {$status} {
     puts "symmetry: a pair differs by more than $limit_pct%"

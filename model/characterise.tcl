@@ -88,7 +88,8 @@ proc characterise {} {
     }
 
     # measure each MIM size of the biquad at the corner, then sum the capacitors by role
-    set capacitors [extract::capacitors [file join $root cells bq.spice]]
+    set capacitors [concat [extract::capacitors [file join $root cells bq.spice]] \
+        [extract::capacitors [file join $root cells bq_array.spice]]]
     set sizes {}
     foreach capacitor $capacitors {
         if {[lindex $capacitor 4] eq "mim" && [lsearch -exact $sizes [lindex $capacitor 5]] < 0} {

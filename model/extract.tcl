@@ -256,11 +256,11 @@ proc extract::capacitors {path} {
 proc extract::biquad_roles {} {
     return {
         {bq_gin gtp gbp} {C_G p} {bq_gin gtn gbn} {C_G n}
-        {bq atp abp} {C_A p} {bq atn abn} {C_A n}
-        {bq ctp cbp} {C_C p} {bq ctn cbn} {C_C n}
-        {bq x1p outp} {C_E p} {bq x1n outn} {C_E n}
-        {bq x1n v1p} {C_D p} {bq x1p v1n} {C_D n}
-        {bq x2n outp} {C_B p} {bq x2p outn} {C_B n}
+        {bq_array atp abp} {C_A p} {bq_array atn abn} {C_A n}
+        {bq_array ctp cbp} {C_C p} {bq_array ctn cbn} {C_C n}
+        {bq_array x1p outp} {C_E p} {bq_array x1n outn} {C_E n}
+        {bq_array x1n v1p} {C_D p} {bq_array x1p v1n} {C_D n}
+        {bq_array x2n outp} {C_B p} {bq_array x2p outn} {C_B n}
         {bq x1p vss} {C_X1 p} {bq x1n vss} {C_X1 n}
         {bq x2p vss} {C_X2 p} {bq x2n vss} {C_X2 n}
     }

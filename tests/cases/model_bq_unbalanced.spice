@@ -3,7 +3,7 @@
 XCgp1 gtp gbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCgn1 gtn gbn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 .ends bq_gin
-.subckt bq vdd vss inp inn outp outn
+.subckt bq_array vdd vss inp inn outp outn
 XCap atp abp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCan atn abn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCcp ctp cbp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -15,4 +15,4 @@ XCdp1 x1n v1p sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCdn1 x1p v1n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCbp1 x2n outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCbn1 x2p outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-.ends bq
+.ends bq_array

@@ -46,6 +46,16 @@ foreach {name a_expected b_expected} {symmetry_outside_p.spice 21 20 symmetry_ou
     check ${name}_others_pass [expr {$verdict eq "pass"}] $log
 }
 
+# Pairs named on the command line replace the default ones
+puts "symmetry_test: pairs given"
+set status [catch {exec tclsh $script [file join $cases symmetry_outside_p.spice] outp outn foldp foldn 2>@1} log]
+check given_pairs_pass [expr {$status == 0 && [llength [pair $log outp]] && [llength [pair $log inp]] == 0}] $log
+set status [catch {exec tclsh $script [file join $cases symmetry_outside_p.spice] inn inp 2>@1} log]
+lassign [pair $log inn] a b diff verdict
+check given_pair_order [expr {$status != 0 && [near $a 20 1e-6] && [near $b 21 1e-6] && $verdict eq "FAIL"}] $log
+set status [catch {exec tclsh $script [file join $cases symmetry_known.spice] outp 2>@1} log]
+check odd_pairs_refused [expr {$status != 0 && [regexp {usage} $log]}] $log
+
 # Refuse a missing net, a garbled value and a missing file
 puts "symmetry_test: bad input"
 lassign [symmetry symmetry_missing.spice] status log

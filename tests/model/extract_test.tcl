@@ -106,7 +106,8 @@ check mim_known [expr {[within [extract::need $values mim_0] [expr {2e-15*6.92*6
 
 # biquad capacitors by role from the project's netlist
 puts "extract_test: biquad capacitors"
-set capacitors [extract::capacitors [file join $root cells bq.spice]]
+set capacitors [concat [extract::capacitors [file join $root cells bq.spice]] \
+    [extract::capacitors [file join $root cells bq_array.spice]]]
 set unit [expr {2e-15*6.92*6.92}]
 set caps [extract::biquad $capacitors [dict create {6.92 6.92} $unit]]
 set expected [dict create C_G 2 C_A 1 C_C 1 C_E 22 C_D 16 C_B 16]
@@ -115,7 +116,7 @@ foreach {role units} $expected {
     if {![within [dict get $caps $role] [expr {$units*$unit}] 1e-9]} { set ok 0 }
 }
 check biquad_units $ok $caps
-check biquad_wire [expr {[within [dict get $caps C_X1] 20e-15 1e-9] && [within [dict get $caps C_X2] 10e-15 1e-9]}] $caps
+check biquad_wire [expr {[within [dict get $caps C_X1] 6e-15 1e-9] && [within [dict get $caps C_X2] 6e-15 1e-9]}] $caps
 check biquad_unbalanced [fails {extract::biquad [extract::capacitors [file join $root tests cases model_bq_unbalanced.spice]] \
     [dict create {6.92 6.92} 1e-13]} differs] ""
 check biquad_garbled [fails {extract::capacitors [file join $root tests cases model_bq_garbled.spice]} {without w and l}] ""
