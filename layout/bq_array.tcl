@@ -130,8 +130,8 @@ set yn -16.0
 set channel [dict create]
 set track_order {
     x2p -3.32  x2n -4.36  x1p -5.4  x1n -6.44  outp -7.48  v1p -8.0  v1n -8.52  outn -9.04
-    gtp -10.08  atp -10.6  ctp -11.12  inp -11.64  gbp -12.16  abp -12.68  cbp -13.2
-    vcm_in -13.72  vcm_out -14.24
+    gtp -10.08  ctp -10.6  vcm_in -11.12  atp -11.64  vcm_out -12.16  inp -12.68  gbp -13.2
+    abp -13.72  cbp -14.24
 }
 set shields {-2.8 -3.84 -4.88 -5.92 -6.96 -9.56}
 foreach {net y} $track_order {
@@ -144,21 +144,25 @@ set gate_bus {p2ab 3.1 p1ab 3.62 p2b 4.14 p1b 4.66 p1 -18.0 p2 -18.52 p1a -19.04
 foreach {net y} $gate_bus { dict set channel $net $y }
 
 # Switches of the p half from the axis out: kind, x, left node, right node, nmos gate
-# tg is the top-plate switch (bq_tg), tgm the bottom-plate switch (bq_tgm). The one switch that
-# shorts the C_g bottom plates sits on the axis.
+# tg is the bq_tg switch, tgm the bq_tgm. The switch that shorts the C_g bottom plates sits on
+# the axis. The bottom-plate switches stay inside the top-plate ones, and every column on an
+# integrator input has vcm_in or its own top plate beside it, because a bottom plate moves with
+# the signal in phase 2, and any coupling from it to one input more than the other steps the
+# integrator while it holds (about 0.2% of settling error at tt with a C_c bottom-plate column
+# beside an x2p column).
 set switch_table {
     tg   0.0  gbp gbn p1
-    tgm -2.4  v1p abp p2
-    tgm -4.8  abp vcm_out p1
-    tgm -7.2  outp cbp p1
+    tg  -2.4  inp gbp p2
+    tgm -4.8  abp v1p p2
+    tgm -7.2  vcm_out abp p1
     tgm -9.6  cbp vcm_out p2
-    tg  -12.0 atp x2p p1a
+    tgm -12.0 outp cbp p1
     tg  -14.4 atp vcm_in p2a
-    tg  -16.8 ctp x1p p1a
+    tg  -16.8 x2p atp p1a
     tg  -19.2 ctp vcm_in p2a
-    tg  -21.6 gtp x1p p1a
+    tg  -21.6 x1p ctp p1a
     tg  -24.0 gtp vcm_in p2a
-    tg  -26.4 inp gbp p2
+    tg  -26.4 x1p gtp p1a
 }
 set sizes {
     tg  {nfet_01v8 1 0.15 0.22 pfet_01v8 2 0.15 0.22}
@@ -206,10 +210,10 @@ load bq_array
 # right), rows from the top. Each unit is a branch and side (Dp is C_d of the p side), or a dummy.
 # The top half of each column mirrored upside down with p and n swapped gives the bottom half,
 # and the n half is the mirror image of the p half with p and n swapped, so C_b, C_d and C_e are
-# common centroid about the small units in the middle rows of the two inner columns.
+# common centroid about the small units in the middle rows of the inner column.
 set columns {
-    k1 -10.24 0 {Dp Bp Dp Bp Dp Ap Cp Dn Bn Dn Bn Dn}
-    k2 -28.32 1 {Bp Dp Bp Dp Bp Gp Gp Bn Dn Bn Dn Bn}
+    k1 -11.04 0 {Dp Bp Dp Bp Gp Ap Cp Gp Bn Dn Bn Dn}
+    k2 -29.12 1 {Bp Dp Bp Dp Bp Dp Dn Bn Dn Bn Dn Bn}
     k3 -43.20 0 {Dp Bp Dp Bp Dp Bp Bn Dn Bn Dn Bn Dn}
     k4 -57.28 1 {Ep Ep Ep Ep Ep Ep En En En En En En}
     k5 -69.76 0 {X  Ep Ep Ep Ep Ep En En En En En X }
@@ -222,14 +226,13 @@ set plates {
 
 # Gap tracks on metal3 of the p half: x, net
 # The kit keeps other metal3 1.2 um from a bottom plate, which sets the gap widths. vss
-# shields keep the top-plate tracks off the integrator inputs: a top plate swings by the
-# inputs' offset from vcm_in at each phase, and any p/n difference in that coupling put a
-# 0.3% ripple on the outputs at tt.
+# shields part the C_a top plate from the C_g and C_c top plates, and the inputs of the two
+# integrators from each other.
 set gap_tracks {
-    -0.40 outn  -1.20 v1n  -2.00 outp  -2.80 v1p  -3.60 cbp  -4.40 abp
-    -16.08 ctp  -16.88 atp  -17.68 vss  -18.48 x2n  -19.28 x2p  -20.08 x1n  -20.88 x1p
-    -21.68 vss  -22.48 gtp
-    -34.16 gbp  -34.96 outn  -35.76 v1n  -36.56 outp  -37.36 v1p
+    -0.40 outn  -1.20 v1n  -2.00 outp  -2.80 v1p  -3.60 gbp  -4.40 cbp  -5.20 abp
+    -16.88 ctp  -17.68 gtp  -18.48 vss  -19.28 atp  -20.08 x2p  -20.88 x2n  -21.68 vss
+    -22.48 x1p  -23.28 x1n
+    -34.96 outn  -35.76 v1n  -36.56 outp  -37.36 v1p
     -49.04 x2p  -49.84 x2n  -50.64 x1n  -51.44 x1p
     -63.12 outn  -63.92 outp
     -75.60 x1n  -76.40 x1p
@@ -329,7 +332,12 @@ foreach {xt net} $gap_tracks {
         if {![dict exists $reach $x]} { error "gap track $n at $x serves no unit" }
         set y_high [expr {[tcl::mathfunc::max {*}[dict get $reach $x]] + 0.25}]
         set y_low [touch $n $x]
-        vbar m3 $x [expr {$y_low - 0.19}] $y_high 0.25
+
+        # Run the track of a whole-width net down to its twin's channel track too, so that the
+        # tracks beside it see the same length on both halves. x2p stopping 1 um short of x2n
+        # beside the C_a top plate left 0.2% of settling error at ss_cold.
+        set y_end [expr {min($y_low, [dict get $channel [mirror_net $n]])}]
+        vbar m3 $x [expr {$y_end - 0.19}] $y_high 0.25
         via2 $x $y_low
     }
 }
