@@ -79,7 +79,7 @@ foreach {p n} $pairs {
     if {$diff > $limit_pct} {
         set status 1
     }
-    puts [format "symmetry: %-6s %8.2f fF  %-6s %8.2f fF  %5.2f%%  %s" $p $cp $n $cn $diff $verdict]
+    puts [format "symmetry: %-8s %8.2f fF  %-8s %8.2f fF  %5.2f%%  %s" $p $cp $n $cn $diff $verdict]
 }
 if {$status} {
     puts "symmetry: a pair differs by more than $limit_pct%"
