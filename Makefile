@@ -6,7 +6,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 SIM := signoff sim $(CONFIG)
 JOBS ?= $(shell nproc)
 
-.PHONY: all channel test measure-tests signoff pending clean layout layout-plot extract offset-100 layout-symmetry crossings waveform powerup plots gnuplot-tool sweep area bench-cost column-slow column-ss-hot column-overrange column-open-phase
+.PHONY: all channel test measure-tests signoff pending clean layout layout-plot extract offset-100 layout-symmetry crossings waveform powerup plots gnuplot-tool sweep area bench-cost column-slow column-ss-hot column-overrange column-open-phase psrr ambient
 
 # Run the whole channel at tt in both ranges and print the conversion gains.
 all: channel
@@ -41,6 +41,8 @@ measure-tests:
 	tclsh tests/measure/recovery_measure.tcl
 	tclsh tests/measure/column_measure.tcl
 	tclsh tests/measure/powerup_measure.tcl
+	tclsh tests/measure/psrr_measure.tcl
+	tclsh tests/measure/ambient_measure.tcl
 	tclsh tests/layout/merge_fingers_test.tcl
 	tclsh tests/layout/symmetry_test.tcl
 	tclsh tests/plots/conv_gain_data_test.tcl
@@ -49,6 +51,7 @@ measure-tests:
 	tclsh tests/model/step_measure_test.tcl
 	tclsh tests/doc/area_test.tcl
 	tclsh tests/doc/bench_cost_test.tcl
+	tclsh tests/doc/ambient_limit_test.tcl
 	tclsh tests/crossings/table_test.tcl
 
 # Run every configuration, print the open items whatever the verdict, then fail if any run failed.
@@ -155,6 +158,41 @@ powerup: extract
 	    [ "$$count" -eq 8 ] || { echo "make: $$figure was printed by $$count of the 8 power-up runs"; exit 1; }; \
 	done; \
 	echo "make: every power-up run printed its figures"
+
+# Run the channel with a 50 mV sine on vdd at fc, twice fc and fclk/100 at tt and ss_hot in both
+# ranges and print the output change referred to the input (outside CI). Every run must print
+# every figure.
+PSRR ?= build/psrr
+PSRR_FIGURES := psrr_fc_na psrr_fc_db psrr_fc_phase_deg psrr_2fc_na psrr_2fc_db psrr_2fc_phase_deg \
+	psrr_f0_na psrr_f0_db conv_gain_db quiet_drift_na
+psrr: extract
+	@mkdir -p $(PSRR); set -o pipefail; \
+	signoff sim doc/datasheet.toml psrr_fast psrr_slow --corner tt,ss_hot -j $(JOBS) --out $(PSRR)/run \
+	    | tee $(PSRR)/run.log || exit 1; \
+	for figure in $(PSRR_FIGURES); do \
+	    count=$$(grep -cE "^psrr_(fast|slow) .*[:,] $$figure=[-+.0-9]" $(PSRR)/run.log); \
+	    [ "$$count" -eq 4 ] || { echo "make: $$figure was printed by $$count of the 4 supply rejection runs"; exit 1; }; \
+	done; \
+	echo "make: every supply rejection run printed its figures"
+
+# Sweep an ambient DC photocurrent under the 0.5 uA tone at tt and ss_cold in both ranges, and print
+# the current at which the gain moves by 1 dB or a saturation margin reaches zero (outside CI).
+AMBIENT ?= build/ambient
+AMBIENT_DC ?= 0,3u,6u,9u,12u,15u,18u,21u
+ambient: extract
+	@mkdir -p $(AMBIENT); set -o pipefail; \
+	for range in fast slow; do \
+	    speed=$$([ $$range = fast ] && echo 1 || echo 0); \
+	    echo "make: sweeping the ambient DC in the $$range range"; \
+	    signoff sim doc/datasheet.toml ambient_$$range ambient_headroom --corner tt,ss_cold \
+	        --at idc=$(AMBIENT_DC) --at speed=$$speed -j $(JOBS) --out $(AMBIENT)/$$range \
+	        > $(AMBIENT)/$$range.log || { tail -20 $(AMBIENT)/$$range.log; exit 1; }; \
+	done; \
+	status=0; \
+	for range in fast slow; do \
+	    tclsh doc/ambient_limit.tcl $(AMBIENT)/$$range/spec/values.csv $$range || status=1; \
+	done; \
+	exit $$status
 
 # Estimate the channel's area from its device areas and the drawn bq_ota of the last whole run.
 area:
