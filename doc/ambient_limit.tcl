@@ -64,6 +64,16 @@ foreach line [lrange $lines 1 end] {
 }
 if {[dict size $points] == 0} { fail "$path holds no ambient values of the $range range" }
 
+# name a row that is missing as a whole
+# signoff leaves a row out of values.csv when any one of its runs printed no value.
+foreach {row kind} $rows {
+    set found 0
+    dict for {key values} $points {
+        if {[dict exists $values $kind]} { set found 1 }
+    }
+    if {!$found} { fail "$path holds no $row values, which signoff leaves out when a run of the row printed none" }
+}
+
 # sort the points of each corner by DC current, each with all three values
 set corners [dict create]
 foreach key [dict keys $points] {

@@ -68,6 +68,9 @@ check short_fails [expr {$status != 0 && [regexp {error: at tt the sweep ends at
 puts "ambient_limit_test: margin missing at one point"
 lassign [limit [variant missing {{^ambient_margin,tt idc=4u.*\n} {}}] fast] status log
 check missing_fails [expr {$status != 0 && [regexp {error: the margin is missing at tt, 4 uA} $log]}] $log
+puts "ambient_limit_test: no ripple row"
+lassign [limit [variant no_ripple {{^ambient_ripple_fast,.*\n} {}}] fast] status log
+check no_ripple_fails [expr {$status != 0 && [regexp {error: .* holds no ambient_ripple_fast values} $log]}] $log
 puts "ambient_limit_test: garbled value"
 lassign [limit [variant garbled {{^(ambient_gain_fast,tt idc=8u speed=1.0),95.4} {\1,nine}}] fast] status log
 check garbled_fails [expr {$status != 0 && [regexp {error: line \d+ has no number} $log]}] $log
