@@ -3,6 +3,7 @@
 .param t1=40u t2=85u tavg=5u
 .include ../cells/gophase.spice
 .include ../cells/channel.spice
+.include ../cells/tia.spice
 .include ../cells/bq.spice
 .include ambient.inc
 * The solver settings are those of channel_fast.

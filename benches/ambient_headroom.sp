@@ -1,5 +1,6 @@
 * front-end headroom under ambient light
 .param speed=1 idc=0
+.include ../cells/tia.spice
 .include bias_blocks.inc
 .include headroom.inc
 

@@ -3,6 +3,7 @@
 .param t1=320u t2=680u tavg=40u
 .include ../cells/gophase.spice
 .include ../cells/channel.spice
+.include ../cells/tia.spice
 .include ../cells/bq.spice
 .include ambient.inc
 * The solver settings are those of channel_slow.

@@ -7,6 +7,7 @@
 .csparam run_stop={tstop}
 .include ../cells/gophase.spice
 .include ../cells/channel.spice
+.include ../cells/tia.spice
 .include ../cells/bq.spice
 .include psrr.inc
 * The solver settings are those of channel_slow.
