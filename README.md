@@ -50,8 +50,10 @@ The figures below come from the whole `signoff run` of `make test` in a fresh cl
 ed9b9f2, run by `.ci/run` on four cores over tt, ss_cold, ss_hot, ff_cold and ff_hot (SIGNOFF PASS for
 `signoff/gophase.toml`, 45 of 45 rows, faults 2 of 2, and for `signoff/bq_ota.toml`), whose table
 is left in `build/signoff/gophase/spec/table.md`. `bq_ota` is the drawn layout, extracted by Magic
-with its fingers merged back (capacitance only), in every bench that holds it. The other blocks
-are schematics with estimated wire loads. Rows not met yet are listed in `signoff/pending`.
+with its fingers merged back (capacitance only), in every bench that holds it, and the other
+blocks were schematics with estimated wire loads in that run. The TIA and the biquad's capacitor
+array have been drawn since, and their own runs are under "Drawn TIA and capacitor array". Rows
+not met yet are listed in `signoff/pending`.
 
 | row | limit | tt, fast / slow | worst over corners | bench |
 |---|---|---|---|---|
@@ -167,6 +169,46 @@ the fingers back into nf devices with their summed width and junctions, drops th
 dummies (32 MOSFETs and 6 MIM units) and keeps all 346 extracted capacitors.
 `signoff/gophase.toml` reads that netlist.
 
+### Drawn TIA and capacitor array
+
+`layout/tia.tcl` draws the TIA's core (`tia_core`) and its feedback network (`tia_feedback`, both
+sides) as two cells, so the loop benches can still open the loop between them. The lvt input pair
+is a common centroid in two rows (ABBA over BAAB) with a tied dummy at each end. The folding
+sources share one common-centroid row, the cascodes and controlled sources are mirrored about the
+axis, and the sinks and tail are rows of 10/1 units mirrored with p and n exchanged. Rf (4 units a
+side) and the common-mode sense resistors (40 units a side) are built from one 12.5 kohm high-po
+unit (0.69 x 25.385 um). The Rf units of both sides are interleaved with dummies at the ends, and
+the two Cf plates are mirrored with `pd` and `pdd` routed alike. `layout/bq_array.tcl` draws
+`bq_array`, the biquad's 116 capacitor units of 100 fF and its 23 switches, split out of `bq` so
+that `bq` is two `bq_ota` and one `bq_array`. The units sit in a grid of 14 by 12 with a ring of
+48 dummy units and 4 inner ones. C_b, C_d and C_e are placed common centroid about C_g, C_a and
+C_c in the middle rows, the n half is the p half mirrored with p and n exchanged, and the
+switches are mirrored beneath the array.
+
+| cell | size (um) | area (um2) | configuration |
+|---|---|---|---|
+| tia_core | 57.60 x 196.00 | 11297 | `signoff/tia.toml` |
+| tia_feedback | 54.95 x 32.25 | 1779 | `signoff/tia.toml` |
+| bq_array | 173.26 x 145.78 | 25280 | `signoff/bq_array.toml` |
+
+Both configurations ended SIGNOFF PASS on commit 583d05d (DRC, LVS, extraction, the layout fault
+and the block row at all five corners). The TIA's row is the differential phase margin with the
+2 pF photodiode and dummy, biased from sources at the bias cell's typical levels, at least 45
+degrees, and it read 73.95 to 75.62 degrees. The array's row is the biquad's DC gain from a 42 us
+step with ideal amplifiers and phases, 1.9 to 2.1, and it read 1.996 to 1.997. `make
+layout-symmetry` found every p/n pair within 1.03% (the core's inputs, 23.09 and 23.33 fF) in
+the TIA and within 0.07% in the array. The TIA core is 3.4 times as tall as it is wide, set by
+the 80 sense units and the PMOS rows, and the array packs its 5555 um2 of MIM into 25280 um2 with
+its dummy ring, wide gaps and switch rows. Both are first cuts.
+
+The extracted cells replace the schematics in every bench of `signoff/gophase.toml`. A run of
+`channel_fast`, `headroom`, `bq_settle` and `bq_response` at tt, ss_hot and ss_cold on commit
+583d05d met every row: conversion gain 95.84 to 96.07 dBOhm at tt (95.84 to 97.12 over the three
+corners), settling 0.058% at worst (ss_cold), DC gain 1.994 to 1.995, Q 0.7096 to 0.7099, and the
+least saturation margin 55.4 mV (slow, ss_cold), down from 57.4 mV with the schematic TIA. The
+drawn TIA slowed `channel_fast` by 16% at tt and 20% at ff_cold, and the drawn array slowed
+`bq_response` by 6 to 15%, and the others within the run-to-run noise.
+
 ### Crossings
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
@@ -212,10 +254,10 @@ tests and the whole sign-off as CI does, run `make test`.
 | command | what it does |
 |---|---|
 | `make` | runs the whole channel at tt in both ranges and prints the conversion gains |
-| `make test` | runs the measurement tests, draws and extracts `bq_ota`, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and each bench's run time |
-| `make layout` | draws `bq_ota` in Magic into `build/gds/bq_ota.gds` |
-| `make extract` | extracts the drawn `bq_ota` and merges its fingers into `build/merged/bq_ota.spice` |
-| `make layout-plot` | redraws `doc/bq_ota_layout.png` with KLayout (`$PYTHON_EXE`) |
+| `make test` | runs the measurement tests, draws and extracts the drawn cells, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and each bench's run time |
+| `make layout` | draws `bq_ota`, `tia_core`, `tia_feedback` and `bq_array` in Magic into `build/gds/` |
+| `make extract` | extracts the drawn cells, and merges the fingers of `bq_ota` and `tia_core` into `build/merged/` |
+| `make layout-plot` | redraws the layout plots in `doc/` with KLayout (`$PYTHON_EXE`) |
 | `make offset-100` | runs the dark benches with 100 mismatch samples at ss_cold |
 | `make crossings` | runs the block benches at the crossings of the specification's ranges |
 | `make column-slow` | runs the column in the slow range at tt, two mismatch draws |
@@ -223,6 +265,8 @@ tests and the whole sign-off as CI does, run `make test`.
 | `make column-overrange` | runs the column with the aggressor at a 10 uA overrange at tt, two draws |
 | `make column-open-phase` | runs the column with victim 3's `ref` open in a patched copy, and fails unless the column rows fail |
 | `make powerup` | runs the whole channel from a 1 us and a 1 ms supply ramp at tt and ss_cold in both ranges |
+| `make psrr` | runs the channel with a 50 mV sine on `vdd` at fc, 2 fc and fclk/100 at tt and ss_hot in both ranges |
+| `make ambient` | sweeps a DC photocurrent under the 0.5 uA tone at tt and ss_cold in both ranges and prints the ambient-light limit |
 
 `make test` is what CI runs, through `.ci/run`. To run one bench at one corner while you design,
 use `signoff sim signoff/gophase.toml BENCH --corner tt`.
@@ -234,7 +278,7 @@ area. The real-number SystemVerilog model (`model/`, one module a block, run in 
 takes its parameters at each corner from block runs in the `model` bench: the TIA and mixer
 transfers from a 0 to 10 uA photocurrent sweep, the mixer's loaded gain and pole from a 5 uA step
 into its clocked C_g branch (`bq_gin`), each OTA's gain from the loop bench with its CMFB bank
-load and the bias cell, and the biquad capacitors from `cells/bq.spice` with the MIM values at the corner. In the CI
+load and the bias cell, and the biquad capacitors from `cells/bq_array.spice` with the MIM values at the corner. In the CI
 run of commit d9bc865 it matched the transistors' 5 uA gain within 0.021 dB at every corner in
 both ranges. `make sweep` runs the carrier-offset sweep on the model.
 
@@ -243,7 +287,10 @@ The planted faults are a start-up injector left on a stray net
 long in place of 214 um (`tests/faults/mixer_load_length.patch`, caught by the model's own gain
 row `model_conv_gain_fast_tt`), and the last active input-pair finger typed on `inn` in the
 layout script's gate table where it belongs on `inp` (`tests/faults/pair_finger_swapped.patch`,
-caught by LVS). A fourth, victim 3's `ref` left open in the column
+caught by LVS). Two more are layout slips caught by LVS in the new configurations: one Rf unit's
+strap left out of the TIA script's table (`tests/faults/rf_unit_open.patch`) and the C_c
+top-plate switch typed on x1n in the array script's switch table
+(`tests/faults/array_switch_wrong_input.patch`). Another, victim 3's `ref` left open in the column
 (`tests/faults/column_phase_open.patch`), is applied by `make column-open-phase` outside CI,
 because each column run costs about 26 CPU-minutes a draw. gophase has no logic, so it has no
 logic fault, no Icarus reset test and no OpenROAD flow.
@@ -255,7 +302,7 @@ logic fault, no Icarus reset test and no OpenROAD flow.
 | `make plots` | the datasheet plots (installs gnuplot-nox when it is missing) |
 | `make area` | the area estimate from device areas and the drawn `bq_ota` |
 | `make bench-cost` | each bench's run time from the run folders of the last whole sign-off run |
-| `make layout-symmetry` | the extracted capacitance of each p/n pair of `bq_ota`'s nets, failing beyond 3% |
+| `make layout-symmetry` | the extracted capacitance of each p/n pair of the drawn cells' nets, failing beyond 3% |
 
 ## Files
 

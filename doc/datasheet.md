@@ -10,8 +10,10 @@ fast range (200 kHz carrier, 4 MHz clock) or a slow range (25 kHz carrier, 500 k
 Each figure below names its run and its source. "CI" is the whole `signoff run` of `.ci/run` in a
 fresh clone of commit 00e0a7f (SIGNOFF PASS for `signoff/gophase.toml` and `signoff/bq_ota.toml`).
 Its transistor figures come from the drawn and extracted `bq_ota` (fingers merged back) with the
-other blocks as schematics with estimated wire loads. "Model" figures come from the real-number
-SystemVerilog model with its parameters taken from block runs at the same corner.
+other blocks as schematics with estimated wire loads. The TIA and the biquad's capacitor array
+have been drawn since, and the figures of their runs (the area, supply rejection and ambient light)
+name them. "Model" figures come from the real-number SystemVerilog model with its parameters
+taken from block runs at the same corner.
 
 ## Pins
 
@@ -179,6 +181,57 @@ after the supply is up before you read the output. The split of the bias mirrors
 channel moved these times by less than 1 us after a fast ramp (29.4, 31.7, 195.0 and 193.9 us
 from the same benches at commit 187c08d, before the split).
 
+### Supply rejection
+
+A 50 mV sine on `vdd` at fc, at 2 fc and at fclk/100, with a 0.5 uA tone on `pd`, moves the
+settled output by the amounts below, referred to the input as a photocurrent through the run's own
+conversion gain (`make psrr` on commit 88f3ad9, drawn TIA, capacitor array and `bq_ota`, no
+mismatch). The figure is the worst over the sine's phase, from three phases 120 degrees apart for
+fc and 2 fc and 25 positions over one period for fclk/100. The dB figure is the output change over
+the 50 mV on the supply.
+
+| range, corner | at fc (nA, dB) | at 2 fc (nA, dB) | at fclk/100 (nA, dB) |
+|---|---|---|---|
+| fast, tt | 0.96, -58.2 | 0.52, -63.7 | 0.79, -60.0 |
+| fast, ss_hot | 1.60, -52.8 | 0.71, -59.8 | 0.88, -58.0 |
+| slow, tt | 1.85, -52.6 | 0.60, -62.4 | 1.26, -55.9 |
+| slow, ss_hot | 1.69, -52.3 | 0.69, -60.1 | 1.33, -54.4 |
+
+The bench resolves about 0.3 nA (its tt runs with a 1 uV sine, before the TIA and array were drawn,
+read 0.1 to 0.3 nA), so read
+these figures as 1 to 2 nA for 50 mV at worst, about 0.4% of a 0.5 uA tone. With no mismatch the
+supply sine is mostly common mode, so a real die can be worse. The phase of the worst case is not
+resolved, because a tighter time step turned it by about 180 degrees.
+
+### Ambient light
+
+A DC photocurrent under the 0.5 uA tone (ambient light, on top of the tone's own DC) is accepted
+until the conversion gain moves by 1 dB (`make ambient` on commit 88f3ad9, drawn TIA and capacitor
+array). In every case the gain moved by 1 dB before a saturation margin of the headroom bench
+reached zero. The limit is the mixer's output swing of about 0.7 V, which clips first and which
+the headroom bench does not see.
+
+| range | tt | ss_cold |
+|---|---|---|
+| fast | 9.62 uA | 8.88 uA |
+| slow | 8.89 uA | 7.63 uA |
+
+The DC photocurrent also comes out at fc as ripple on the baseband, because the square-wave
+reference moves it to fc and the biquad takes only about 28 dB off there. The ripple's fc
+component over the settled baseband:
+
+| ambient DC (uA) | DC over tone amplitude | fast, tt (dB) | fast, ss_cold (dB) | slow, tt (dB) | slow, ss_cold (dB) |
+|---|---|---|---|---|---|
+| 0 | 1 | -31.0 | -32.5 | -22.0 | -22.3 |
+| 2 | 5 | -17.0 | -18.7 | -8.0 | -8.3 |
+| 4 | 9 | -11.9 | -13.6 | -2.8 | -3.1 |
+| 6 | 13 | -8.6 | -10.3 | +0.5 | +0.3 |
+| 8 | 17 | -6.1 | -7.7 | +3.1 | +3.1 |
+| 10 | 21 | -3.8 | -4.9 | +5.4 | +5.9 |
+
+In the slow range the ripple equals the baseband at about 13 times the tone's DC, so average the
+output over whole carrier periods there when ambient light is strong.
+
 ## Column
 
 `column` is four channels on one bias cell, its references and one supply. Each channel takes
@@ -223,24 +276,30 @@ column's rows fail.
 
 ## Area
 
-`bq_ota` is drawn: 79.96 x 124.5 um, `bq_ota.area_um2` = 9953 (CI). The other blocks are not
+`bq_ota`, the TIA's core and feedback network and the biquad's capacitor array are drawn, and
+their areas are the bounding boxes that signoff reports (`*.area_um2`). The other blocks are not
 drawn yet, and their figures are an estimate from device areas (`make area`, `doc/area.tcl`).
 MIM area is taken times 1.3, and every other device area times the drawn `bq_ota`'s own ratio of
-cell area to MOS and resistor area (2.66), the packing of the one drawn cell. Routing between
-blocks is not included.
+cell area to MOS and resistor area (2.66). Routing between blocks is not included.
 
 | block | how | area (um2) |
 |---|---|---|
-| two bq_ota | drawn | 19906 |
+| two bq_ota | drawn, CI of commit 74cd53e | 19906 |
+| bq_array (biquad capacitors and switches) | drawn, `signoff/bq_array.toml` on commit 583d05d | 25280 |
+| tia_core and tia_feedback | drawn, `signoff/tia.toml` on commit 583d05d | 13076 |
 | mixer (33 pF of C_L) | estimate | 24522 |
 | bias (references and decoupling) | estimate | 14099 |
-| tia | estimate | 11589 |
-| biquad capacitors and switches | estimate | 7419 |
 | channel bias mirrors | estimate | 614 |
 | clkgen | estimate | 188 |
-| total | drawn and estimate | 78337 |
+| total | drawn and estimate | 97685 |
 
-A column takes one bias cell and four channels of 64238 um2 each, about 271,000 um2 before
-routing.
+The drawn capacitor array is 3.4 times its device estimate of 7419 um2, because its 5555 um2 of
+MIM sits in a ring of dummy units with wide gaps and switch rows beneath, and the drawn TIA is 9%
+under its estimate of 14351 um2. A column takes one bias cell and four channels of 83586 um2
+each, about 348,000 um2 before routing.
 
 ![bq_ota layout](bq_ota_layout.png)
+
+![TIA core and feedback network layout](tia_layout.png)
+
+![bq_array layout](bq_array_layout.png)

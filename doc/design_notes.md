@@ -256,6 +256,49 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   moved into `chbias` when the channel was split out, so their paths now run through
   `xdut.xch.xcb`. `make powerup` at commit 0f5abcd ran all eight cases with the new paths.
 
+## Drawn TIA and capacitor array
+
+- A via3 pad of the TIA sat too close to the sense MIM and broke capm.2b and capm.11. Its track
+  was moved 4.2 um below the plate centre.
+- A metal1 spacing error at XMNC came from its right-hand dummy tie, which was dropped.
+- The headroom bench probes the TIA core's devices by name, and Magic names extracted devices by
+  position. `layout/merge_fingers.tcl` now takes the schematic and gives each merged device its
+  schematic name and drain orientation.
+- The first array drawing broke DRC on the kit's 1.2 um from a bottom plate to other metal3
+  (capm.2b), Magic's 1.34 um from a MIM to unrelated metal3 (capm.11), 0.4 um from wide metal3
+  (met3.3d), and m1.2 at the axis switch's via1 pads. Gaps and rows were widened and the pads laid
+  lengthwise.
+- With the first extracted array `bq_settle_fast` read 0.24 to 0.32% against 0.1% (0.007% on the
+  schematic). A C_c bottom-plate switch column sat beside an x2p column, and the C_g bottom-plate
+  track crossed the x1p columns on one half only, giving one input 0.45 fF and 0.12 fF more
+  coupling to plates that move in phase 2. The x2p track also stopped 1.04 um short of x2n's. The
+  bottom-plate switches moved inside the top-plate ones, each input column got vcm_in or its own
+  top plate beside it, the small units share one column, and every full-width track runs to the
+  same depth on both halves. The row then read 0.058% at ss_cold.
+- A C_d unit typed on the wrong side in the array's column table was the first planned fault, and
+  the mirror undid it: one unit moved each way, the counts stayed 16 and 16, and LVS passed. The
+  fault is a switch-table slip instead, which LVS catches.
+- The array's step bench started with every phase low, so every plate floated and the operating
+  point fell back to ngspice's transient method. Phase 2 now starts high.
+- Magic's extraction adds the metal4-over-metal3 overlap inside each MIM plate as wiring
+  capacitance (about 84 aF/um2, 29.7 fF beside each Cf, 4.5%, and about 5 fF on every 100 fF
+  array unit). The overlap is shielded by the plate, so this is likely counted twice. It is equal
+  on every array unit, so the ratios hold, and it is left in the extraction.
+
+## Supply rejection and ambient light
+
+- The first ambient sweep ran to 21 uA. Past the gain's collapse the baseband fell below the
+  ambient level, the measure rightly gave no gain, signoff left the whole row out, and the limit
+  script reported a point missing at 0 uA. The sweep stops at 12 uA, and the script says when a
+  row is missing as a whole.
+- At 12 uA of ambient light in the fast range at tt the least saturation margin was still 72 mV
+  while the gain was down 2.6 dB. Probing the headroom deck showed the mixer's differential output
+  clipping at about 0.7 V (0.49, 0.61 and 0.68 V against TIA outputs of 0.49, 0.64 and 0.78 V at
+  10, 13 and 16 uA peak), which no margin of the bench covers.
+- The supply rejection runs at tt with the default time-step tolerance moved the magnitudes by 7
+  to 24% and turned the worst phase by about 180 degrees, so the datasheet gives magnitudes to
+  about 0.3 nA and no phase.
+
 ## Simulation time
 
 - The first whole-channel run at tt took 7 min 44 s of CPU for 200 us, against the plan's 3 min,
