@@ -318,6 +318,14 @@ logic fault, no Icarus reset test and no OpenROAD flow.
 
 ## Run time
 
+A whole `bash .ci/run` in a fresh clone of commit 630a4e8, with the TIA and capacitor array drawn
+and an empty HOME, took 56 minutes (3365 s) on all eight cores and printed "ci: total CPU time
+207 min 51 s", with all four configurations SIGNOFF PASS (gophase 45 of 45 rows, faults 2 of 2).
+That is over the 200 CPU-minute budget and stands in `signoff/pending`. The benches took 199
+CPU-minutes of it, the column 4237 s (two draws of about 35 minutes), the channel benches 119 to
+226 s a run and the dark benches 3641 s. A two-core run was not made at this commit, and at about
+208 CPU-minutes it would take near 104 minutes, over the 100-minute aim.
+
 A whole `bash .ci/run` in a fresh clone of commit 74cd53e, with an empty HOME and restricted to
 two cores (`taskset -c 0,1`, so signoff runs two jobs), took 87 minutes (5195 s) and printed "ci:
 total CPU time 168 min 54 s", with both configurations SIGNOFF PASS. The other six cores ran

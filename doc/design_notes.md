@@ -203,8 +203,8 @@ Each entry is a failure met while designing gophase, with its cause and the fix.
   where the unloaded mixer's slope is 1.043 against 1.059 at zero (tt). The model applies the
   odd polynomial fitted to the sweep to the whole waveform and reproduces the drop to 0.01 dB.
 - Loading the mixer by its clocked C_g needed the biquad's input branch alone. It is now the
-  subcircuit `bq_gin` inside `cells/bq.spice`, which the biquad instantiates and the model bench
-  drives from the mixer with the top plates on VCM_IN.
+  subcircuit `bq_gin` inside `cells/bq_array.spice`, which the array instantiates and the model
+  bench drives from the mixer with the top plates on VCM_IN.
 
 ## Column
 
